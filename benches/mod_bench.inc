@@ -1,0 +1,63 @@
+* whole-modulator bench: sources through their impedances, the modulator, output loads
+* nrst, settle and window clocks must match benches/modulator.py
+* The run starts from zero with uic and a 100 ns supply ramp: an .op of the whole
+* modulator does not converge, and a ramp also exercises the bias start-up.
+
+* supply and references, 10 ohm and 1 nH each
+vsup vdd 0 pwl(0 0 100n {vdd})
+vrp vrp_src 0 pwl(0 0 100n 0.8)
+rrp vrp_src vrp_mid 10
+lrp vrp_mid vrefp 1n
+vrn vrn_src 0 pwl(0 0 100n 0.4)
+rrn vrn_src vrn_mid 10
+lrn vrn_mid vrefn 1n
+
+* input, 100 ohm per side, dcin in full-scale units (0.4 V differential)
+vip vip_src 0 pwl(0 0 100n {0.6 + 0.2*dcin})
+rip vip_src vinp 100
+vin vin_src 0 pwl(0 0 100n {0.6 - 0.2*dcin})
+rin vin_src vinn 100
+
+* clock 10 MHz through 50 ohm, rising at 0; reset released mid-phase of clock 8
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 {vdd} 825n {vdd} 825.2n 0)
+rrst rst_src rst 50
+
+xdut vdd 0 vinp vinn vrefp vrefn clk rst
++ d1_7 d1_6 d1_5 d1_4 d1_3 d1_2 d1_1 d1_0
++ d2_7 d2_6 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 smash_top
+
+* logic loads on the outputs
+cl10 d1_0 0 10f
+cl11 d1_1 0 10f
+cl12 d1_2 0 10f
+cl13 d1_3 0 10f
+cl14 d1_4 0 10f
+cl15 d1_5 0 10f
+cl16 d1_6 0 10f
+cl17 d1_7 0 10f
+cl20 d2_0 0 10f
+cl21 d2_1 0 10f
+cl22 d2_2 0 10f
+cl23 d2_3 0 10f
+cl24 d2_4 0 10f
+cl25 d2_5 0 10f
+cl26 d2_6 0 10f
+cl27 d2_7 0 10f
+
+.control
+set num_threads=1
+save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
++ v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn) v(vdd)
++ v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn)
+tran 0.5n 16.8u 0 5n uic
+let ptot = -v(vdd)*i(vsup) - v(vrp_src)*i(vrp) - v(vrn_src)*i(vrn)
+meas tran pavg avg ptot from=4.0u to=16.8u
+echo "power_w $&pavg" > power.txt
+linearize v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn) v(vdd)
+set wr_vecnames
+set wr_singlescale
+wrdata mod.txt v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn) v(vdd)
+.endc

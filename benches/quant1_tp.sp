@@ -1,0 +1,222 @@
+* quant1_tp: transition points of the stage-1 quantizer and its stage-2 step
+
+.include spice/quant1.spice
+.include spice/dacsel.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* references, 10 ohm and 1 nH each
+vrp vrp_src 0 0.8
+rrp vrp_src vrp_mid 10
+lrp vrp_mid vrefp 1n
+vrn vrn_src 0 0.4
+rrn vrn_src vrn_mid 10
+lrn vrn_mid vrefn 1n
+
+* x1 through 200 ohm in place of the first integrator's output
+vx1p x1p_src 0 pwl(0 0.6 1 0.6)
+vx1n x1n_src 0 pwl(0 0.6 1 0.6)
+rx1p x1p_src x1p 200
+rx1n x1n_src x1n 200
+
+* phases through 50 ohm, 0.2 ns edges, CLK rising at 0 of every 100 ns period
+vp1 p1_src 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 48.8n 100n)
+rp1 p1_src p1 50
+vp1b p1b_src 0 pulse({vdd} 0 1.9n 0.2n 0.2n 48.8n 100n)
+rp1b p1b_src p1b 50
+vp2 p2_src 0 pulse({vdd} 0 0.4n 0.2n 0.2n 52.3n 100n)
+rp2 p2_src p2 50
+vp2b p2b_src 0 pulse(0 {vdd} 0.4n 0.2n 0.2n 52.3n 100n)
+rp2b p2b_src p2b 50
+vp2d p2d_src 0 pulse({vdd} 0 0.9n 0.2n 0.2n 51.8n 100n)
+rp2d p2d_src p2d 50
+vp2db p2db_src 0 pulse(0 {vdd} 0.9n 0.2n 0.2n 51.8n 100n)
+rp2db p2db_src p2db 50
+vl1 l1_src 0 pulse(0 {vdd} 49.9n 0.2n 0.2n 49.6n 100n)
+rl1 l1_src l1 50
+
+* stage-2 bits, mid code (four ones), the upper four switch to ones for the last clock
+vd2_0 d2_0_src 0 {vdd}
+rd2_0 d2_0_src d2_0 100
+vd2b_0 d2b_0_src 0 0
+rd2b_0 d2b_0_src d2b_0 100
+vd2_1 d2_1_src 0 {vdd}
+rd2_1 d2_1_src d2_1 100
+vd2b_1 d2b_1_src 0 0
+rd2b_1 d2b_1_src d2b_1 100
+vd2_2 d2_2_src 0 {vdd}
+rd2_2 d2_2_src d2_2 100
+vd2b_2 d2b_2_src 0 0
+rd2b_2 d2b_2_src d2b_2 100
+vd2_3 d2_3_src 0 {vdd}
+rd2_3 d2_3_src d2_3 100
+vd2b_3 d2b_3_src 0 0
+rd2b_3 d2b_3_src d2b_3 100
+vd2_4 d2_4_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+rd2_4 d2_4_src d2_4 100
+vd2b_4 d2b_4_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+rd2b_4 d2b_4_src d2b_4 100
+vd2_5 d2_5_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+rd2_5 d2_5_src d2_5 100
+vd2b_5 d2b_5_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+rd2b_5 d2b_5_src d2b_5 100
+vd2_6 d2_6_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+rd2_6 d2_6_src d2_6 100
+vd2b_6 d2b_6_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+rd2b_6 d2b_6_src d2b_6 100
+vd2_7 d2_7_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+rd2_7 d2_7_src d2_7 100
+vd2b_7 d2b_7_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+rd2b_7 d2b_7_src d2b_7 100
+
+xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
++ t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 vss ladder
+
+xq1 q1p q1n x1p x1n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
++ d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
++ d1b_0 d1b_1 d1b_2 d1b_3 d1b_4 d1b_5 d1b_6 d1b_7
++ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn
++ p1 p1b p2 p2b p2d p2db l1 vdd vss quant1
+
+* loads of the thermometer outputs
+xld1_0 d1_0 vss cparasitic C=20f
+xld1_1 d1_1 vss cparasitic C=20f
+xld1_2 d1_2 vss cparasitic C=20f
+xld1_3 d1_3 vss cparasitic C=20f
+xld1_4 d1_4 vss cparasitic C=20f
+xld1_5 d1_5 vss cparasitic C=20f
+xld1_6 d1_6 vss cparasitic C=20f
+xld1_7 d1_7 vss cparasitic C=20f
+
+
+.control
+set num_threads=1
+save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(q1p) v(q1n) v(vcm) v(vdd)
+
+* Clock j (1 to 8) tries comparator j, clock 9 tries comparator 5 with the
+* stage-2 bits all ones. x1 changes at 60 ns of the clock before, in p2.
+let ideal = vector(9)
+let lo = vector(9)
+let hi = vector(9)
+let j = 0
+while j < 8
+  let ideal[j] = (2 * j - 7) / 8
+  let lo[j] = ideal[j] - 0.125
+  let hi[j] = ideal[j] + 0.125
+  let j = j + 1
+end
+let ideal[8] = 0.125 - 0.25
+let lo[8] = ideal[8] - 0.25
+let hi[8] = ideal[8] + 0.25
+let cmerr = 0
+let cmkick = 0
+let step = 0
+while step < 5
+  let x = (lo + hi) / 2
+  let tp = vector(40)
+  let tn = vector(40)
+  let tp[1] = 0.6
+  let tn[1] = 0.6
+  let prev = 0
+  let j = 0
+  while j < 9
+    let ia = 4 * j + 2
+    let tp[ia] = j * 100e-9 + 60e-9
+    let tn[ia] = tp[ia]
+    let ia = ia + 1
+    let tp[ia] = 0.6 + 0.2 * prev
+    let tn[ia] = 0.6 - 0.2 * prev
+    let ia = ia + 1
+    let tp[ia] = j * 100e-9 + 60.2e-9
+    let tn[ia] = tp[ia]
+    let ia = ia + 1
+    let tp[ia] = 0.6 + 0.2 * x[j]
+    let tn[ia] = 0.6 - 0.2 * x[j]
+    let prev = x[j]
+    let j = j + 1
+  end
+  let tp[38] = 1e-6
+  let tp[39] = 0.6 + 0.2 * prev
+  let tn[38] = 1e-6
+  let tn[39] = 0.6 - 0.2 * prev
+  alter @vx1p[pwl] = tp
+  alter @vx1n[pwl] = tn
+  tran 1n 996n 0 10n
+  let vh = 0.5 * v(vdd)[0]
+  let cmv = v(q1p) + v(q1n) - 2 * v(vcm)
+  let j = 0
+  while j < 9
+    let k = j
+    if j = 8
+      let k = 4
+    end
+    let tread = j * 100e-9 + 195e-9
+    if k = 0
+      meas tran dq find v(d1_0) at=$&tread
+    end
+    if k = 1
+      meas tran dq find v(d1_1) at=$&tread
+    end
+    if k = 2
+      meas tran dq find v(d1_2) at=$&tread
+    end
+    if k = 3
+      meas tran dq find v(d1_3) at=$&tread
+    end
+    if k = 4
+      meas tran dq find v(d1_4) at=$&tread
+    end
+    if k = 5
+      meas tran dq find v(d1_5) at=$&tread
+    end
+    if k = 6
+      meas tran dq find v(d1_6) at=$&tread
+    end
+    if k = 7
+      meas tran dq find v(d1_7) at=$&tread
+    end
+    if dq > vh
+      let hi[j] = x[j]
+    else
+      let lo[j] = x[j]
+    end
+    let tstrobe = j * 100e-9 + 150e-9
+    let tkick = j * 100e-9 + 150.6e-9
+    meas tran cms find cmv at=$&tstrobe
+    meas tran cmk find cmv at=$&tkick
+    if abs(cms) > abs(cmerr)
+      let cmerr = cms
+    end
+    if abs(cmk) > abs(cmkick)
+      let cmkick = cmk
+    end
+    let j = j + 1
+  end
+  destroy all
+  let step = step + 1
+end
+
+let found = (lo + hi) / 2
+let err = (found - ideal) / 0.25
+let worst = 0
+let j = 0
+while j < 8
+  let tpk = found[j]
+  let ek = err[j]
+  echo "tp$&j = $&tpk FS, error $&ek LSB"
+  if abs(ek) > abs(worst)
+    let worst = ek
+  end
+  let j = j + 1
+end
+let tperr = abs(worst)
+let v2step = (found[8] - found[4]) / 0.25
+let cmerrmv = 500 * cmerr
+let cmkickmv = 500 * cmkick
+echo "tp_err_lsb = $&tperr"
+echo "v2_step_lsb = $&v2step"
+echo "q1cm_err_mv = $&cmerrmv"
+echo "q1cm_kick_mv = $&cmkickmv"
+.endc
+.end

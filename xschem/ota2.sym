@@ -1,0 +1,60 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=primitive
+format="@spiceprefix@name @pinlist ota2"
+template="name=x1 spiceprefix=X"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 180 -60 180 -60 -20 {}
+L 4 -80 0 -60 0 {}
+T {inp} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
+L 4 -80 20 -60 20 {}
+T {inn} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
+L 4 -80 40 -60 40 {}
+T {outp} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=outp dir=out}
+L 4 -80 60 -60 60 {}
+T {outn} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=outn dir=out}
+L 4 -80 80 -60 80 {}
+T {cmsense} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=cmsense dir=inout}
+L 4 -80 100 -60 100 {}
+T {cmctl} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=cmctl dir=inout}
+L 4 -80 120 -60 120 {}
+T {vcm} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vcm dir=in}
+L 4 -80 140 -60 140 {}
+T {p1} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=p1 dir=in}
+L 4 60 0 80 0 {}
+T {p1b} 55 -6 0 1 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=p1b dir=in}
+L 4 60 20 80 20 {}
+T {p2} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 17.5 82.5 22.5 {name=p2 dir=in}
+L 4 60 40 80 40 {}
+T {p2b} 55 34 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=p2b dir=in}
+L 4 60 60 80 60 {}
+T {rst} 55 54 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=rst dir=in}
+L 4 60 80 80 80 {}
+T {rstb} 55 74 0 1 0.15 0.15 {}
+B 5 77.5 77.5 82.5 82.5 {name=rstb dir=in}
+L 4 60 100 80 100 {}
+T {ibias} 55 94 0 1 0.15 0.15 {}
+B 5 77.5 97.5 82.5 102.5 {name=ibias dir=inout}
+L 4 60 120 80 120 {}
+T {vdd} 55 114 0 1 0.15 0.15 {}
+B 5 77.5 117.5 82.5 122.5 {name=vdd dir=inout}
+L 4 60 140 80 140 {}
+T {vss} 55 134 0 1 0.15 0.15 {}
+B 5 77.5 137.5 82.5 142.5 {name=vss dir=inout}
+T {@name} -55 -40 0 0 0.2 0.2 {}
+T {ota2} -55 185 0 0 0.2 0.2 {}
