@@ -72,6 +72,8 @@ let on2 = min(min(p2_rise, p2d_rise), min(p2b_fall, p2db_fall))
 let gap_a = on1 - off2
 let gap_b = on2 - off1
 let gap12_ns = min(gap_a, gap_b) * 1e9
+* l2 must strobe after p2 opens and before p1 closes, where x2 is still
+let l2_window_ns = min(l2_rise_ns - p2_open_ns, p1_close_ns - l2_rise_ns)
 let l1_margin_ns = (p1_fall - l1_rise) * 1e9
 let idd_ua = -idd_avg * 1e6
 
@@ -89,6 +91,7 @@ echo "p1_open_ns = $&p1_open_ns"
 echo "p2_close_ns = $&p2_close_ns"
 echo "gap12_ns = $&gap12_ns"
 echo "l1_margin_ns = $&l1_margin_ns"
+echo "l2_window_ns = $&l2_window_ns"
 echo "idd_ua = $&idd_ua"
 .endc
 

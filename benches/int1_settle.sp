@@ -4,30 +4,31 @@
 .param nrst=10
 * tran stops two clocks after the step; keep it in step with nrst
 .param nstep={nrst + 6}
-.options method=gear
+.options method=gear gmin=1e-9
 
-* supply, references and input through their source impedances
-vsup vdd 0 {vdd}
-vrp vrp_src 0 0.8
+* supply, references and input through their source impedances; the run starts from zero
+* with a 100 ns ramp, because the summing nodes have no DC path for an operating point
+vsup vdd 0 pwl(0 0 100n {vdd})
+vrp vrp_src 0 pwl(0 0 100n 0.8)
 rrp vrp_src vrp_mid 10
 lrp vrp_mid vrefp 1n
-vrn vrn_src 0 0.4
+vrn vrn_src 0 pwl(0 0 100n 0.4)
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
-vip vip_src 0 0.6
+vip vip_src 0 pwl(0 0 100n 0.6)
 rip vip_src vinp 100
-vin vin_src 0 0.6
+vin vin_src 0 pwl(0 0 100n 0.6)
 rin vin_src vinn 100
 
 * clock and reset
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+vclk clk_src 0 pulse(0 {vdd} 200n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 {vdd} {nrst*100n + 25n} {vdd} {nrst*100n + 25.2n} 0)
 rrst rst_src rst 50
 xinv rst rstb vdd 0 inv
 
 * stage-1 code: mid scale (four ones), all ones in clock nstep; it changes at 50.5 ns like the latch
-vlo lo_src 0 {vdd}
+vlo lo_src 0 pwl(0 0 100n {vdd})
 vst st_src 0 pwl(0 0 {nstep*100n + 50.5n} 0 {nstep*100n + 50.7n} {vdd})
 vsb sb_src 0 pwl(0 {vdd} {nstep*100n + 50.5n} {vdd} {nstep*100n + 50.7n} 0)
 vgnd gnd_src 0 0
@@ -64,8 +65,8 @@ xsxp x1p xlp p1 p1b vdd 0 swtg
 xsxn x1n xln p1 p1b vdd 0 swtg
 xrxp xlp vcm p2d p2db vdd 0 swtg
 xrxn xln vcm p2d p2db vdd 0 swtg
-cxp xlp vcm 1.2p
-cxn xln vcm 1.2p
+cxp xlp vcm 2.4p
+cxn xln vcm 2.4p
 xs2p x1p x2lp p1d p1db vdd 0 swtg
 xs2n x1n x2ln p1d p1db vdd 0 swtg
 xr2p x2lp vcm p2d p2db vdd 0 swtg
@@ -76,7 +77,7 @@ c2n x2ln vicm 1.5p
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(p2) v(xint.inp) v(xint.inn) v(vdd)
-tran 0.1n 1.8u
+tran 0.1n 1.8u 0 1n uic
 set wr_vecnames
 set wr_singlescale
 wrdata settle.txt v(x1p) v(x1n) v(p2) v(xint.inp) v(xint.inn) v(vdd)

@@ -18,8 +18,10 @@ rip vip_src vinp 100
 vin vin_src 0 pwl(0 0 100n {0.6 - 0.2*dcin})
 rin vin_src vinn 100
 
-* clock 10 MHz through 50 ohm, rising at 0; reset released mid-phase of clock 8
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+* clock 10 MHz through 50 ohm, rising at multiples of 100 ns from 200 ns, after the supply
+* ramp, so that swboot holds its well low while the supply comes up; reset released mid-phase
+* of clock 8
+vclk clk_src 0 pulse(0 {vdd} 200n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 {vdd} 825n {vdd} 825.2n 0)
 rrst rst_src rst 50

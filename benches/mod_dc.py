@@ -11,6 +11,9 @@ import measure
 import modulator
 
 ROOT = pathlib.Path.cwd()
+# Gear with a gmin of 1e-9 S: the supply ramp stalled the time step near 0.47 V with
+# trapezoidal integration, with smaller gmin or with reltol 2e-3 (doc/failures.md).
+OPTIONS = "method=gear trtol=12 chgtol=1e-13 gmin=1e-9"
 LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
           "spice/smash_top.spice"]
 
@@ -32,7 +35,7 @@ def main():
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     deck += [f".include {ROOT / level}" for level in LEVELS]
-    deck += [f".param dcin={dcin}", f".options {os.environ.get('MOD_OPTIONS', 'method=trap')}",
+    deck += [f".param dcin={dcin}", f".options {OPTIONS}",
              f".include {ROOT / 'benches/mod_bench.inc'}", ".end"]
     (run_dir / "mod.sp").write_text("\n".join(deck) + "\n")
     spiceinit(run_dir)

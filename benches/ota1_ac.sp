@@ -1,6 +1,6 @@
 * ota1_ac: stage-1 OTA in its integrator, loop gains around the clock-settled operating point
 
-.param csamp_l=160e-6 cload_w=42.4e-6 cwire=50f
+.param csamp_l=160e-6 cload_w=51e-6 cwire=50f
 vsup vdd 0 {vdd}
 
 * bias, one generator each for the OTA under test and its input replica
@@ -46,7 +46,7 @@ xcin outn sp cap_cmim w=20e-6 l=160e-6 m=1
 xrsto outp rst outn 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xrsti sp rst sn 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
-* next stage in p1 (C_x and stage-2 sampling, 2.7 pF per side), parked at vcm in p2
+* next stage in p1 (C_x 2.4 pF and stage-2 sampling 1.5 pF per side), parked at vcm in p2
 xclp ldp 0 cap_cmim w={cload_w} l={cload_w} m=1
 xcln ldn 0 cap_cmim w={cload_w} l={cload_w} m=1
 xl1pn outp p1 ldp 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
@@ -99,35 +99,66 @@ meas tran cm1 find v(cmc) at=2.448u
 foreach ind sp sn gp gn cm rop ron rcm rcs
   alter rcf_d$ind = 1e12
 end
-alter vrst dc=0
-alter vrstb dc=$&vddv
 alter rcf_lsp = 1
 alter rcf_lsn = 1
 
-foreach phase 2 1
-  if $phase = 2
-    alter vp1 dc=0
-    alter vp1b dc=$&vddv
-    alter vp2 dc=$&vddv
-    alter vp2b dc=0
-    let so = op2
-    let sm = on2
-    let ss = sp2
-    let sz = sn2
-    let sc = cm2
+* A 1e12 ohm shunt on every node lets the operating point of the cut loops converge. Without it
+* the p2 common-mode cut at ss_cold failed gmin and source stepping.
+option rshunt=1e12
+
+* Each clock waveform is flattened to its static level as well as its dc value. Should an operating
+* point still fall back to a transient op, that op starts from the waveforms at time zero and the
+* servos do not act in it, so op_err_mv shows the run.
+let vlo = 0
+let vhi = vddv
+alter vrst dc=0
+alter vrstb dc=$&vddv
+alter @vrst[pwl] = [ 0 $&vlo 1 $&vlo ]
+alter @vrstb[pwl] = [ 0 $&vhi 1 $&vhi ]
+let op_err_mv = 0
+
+foreach phase 2 1 3
+  if $phase = 1
+    let lp1 = vhi
+    let lp2 = vlo
   else
-    alter vp1 dc=$&vddv
-    alter vp1b dc=0
-    alter vp2 dc=0
-    alter vp2b dc=$&vddv
+    let lp1 = vlo
+    let lp2 = vhi
+  end
+  let lp1b = vddv - lp1
+  let lp2b = vddv - lp2
+  alter vp1 dc=$&lp1
+  alter vp1b dc=$&lp1b
+  alter vp2 dc=$&lp2
+  alter vp2b dc=$&lp2b
+  alter @vp1[pulse] = [ $&lp1 $&lp1 0 0.2n 0.2n 50.8n 100n ]
+  alter @vp1b[pulse] = [ $&lp1b $&lp1b 0 0.2n 0.2n 50.8n 100n ]
+  alter @vp2[pulse] = [ $&lp2 $&lp2 0 0.2n 0.2n 47.3n 100n ]
+  alter @vp2b[pulse] = [ $&lp2b $&lp2b 0 0.2n 0.2n 47.3n 100n ]
+  if $phase = 1
     let so = op1
     let sm = on1
     let ss = sp1
     let sz = sn1
     let sc = cm1
+  else
+    let so = op2
+    let sm = on2
+    let ss = sp2
+    let sz = sn2
+    let sc = cm2
+  end
+
+  * phase 3 is the swing point: the p2 state with the outputs held 0.15 V either side of their settled common mode
+  if $phase = 3
+    let socm = 0.5*(so + sm)
+    let so = socm + 0.15
+    let sm = socm - 0.15
   end
   let socm = 0.5*(so + sm)
   let sod = so - sm
+  set socm = "$&socm"
+  set sod = "$&sod"
   alter vset_op dc=$&so
   alter vset_on dc=$&sm
   alter vset_sp dc=$&ss
@@ -150,65 +181,89 @@ foreach phase 2 1
   alter vtn acmag=0.5
   alter vtn acphase=180
   alter vtcm acmag=0
-  ac dec 40 10 10g
-  let lg = (v(sn) - v(sp))/(v(gp) - v(gn))
-  let lgdb = db(lg)
-  let lgph = 180/pi*cph(lg)
-  let adm = db((v(outp) - v(outn))/(v(gp) - v(gn)))
-  meas ac fu when lgdb=0 fall=1
-  meas ac phu find lgph when lgdb=0 fall=1
-  meas ac a10 find adm at=10
-  let pm = 180 + phu
-  let fu_mhz = fu/1e6
-  if $phase = 2
-    set pm2 = "$&pm"
-    set gain = "$&a10"
-    echo "fu_p2_mhz = $&fu_mhz"
-  else
-    set pm1 = "$&pm"
-    echo "fu_p1_mhz = $&fu_mhz"
-  end
-  setplot tran1
 
-  * common-mode loop, cut at cmctl
-  alter rcf_gp = 1
-  alter rcf_gn = 1
-  alter rcf_tp = 1e12
-  alter rcf_tn = 1e12
-  alter rcf_rp = 1e12
-  alter rcf_rn = 1e12
-  alter rcf_cc = 1e12
-  alter rcf_cr = 1
-  alter rcf_tc = 1
-  alter vtp acmag=0
-  alter vtn acmag=0
-  alter vtcm acmag=1
-  ac dec 40 10 10g
-  let lgc = -v(cms)/v(cmc)
-  let lgcdb = db(lgc)
-  let lgcph = 180/pi*cph(lgc)
-  meas ac fuc when lgcdb=0 fall=1
-  meas ac phuc find lgcph when lgcdb=0 fall=1
-  let pmc = 180 + phuc
-  let fuc_mhz = fuc/1e6
-  if $phase = 2
-    set cmpm2 = "$&pmc"
-    echo "fu_cm_p2_mhz = $&fuc_mhz"
-  else
-    set cmpm1 = "$&pmc"
-    echo "fu_cm_p1_mhz = $&fuc_mhz"
-  end
+  * the servoed outputs (common-mode plus differential error) show that the operating point is the intended one
+  op
+  let operr = 1000*(abs(0.5*(v(outp) + v(outn)) - $socm) + abs(v(outp) - v(outn) - $sod))
+  set operr = "$&operr"
   setplot tran1
+  let op_err_mv = 0.5*(op_err_mv + $operr + abs(op_err_mv - $operr))
+
+  if $phase = 3
+    ac dec 10 1 1k
+    let adm = db((v(outp) - v(outn))/(v(gp) - v(gn)))
+    meas ac asw find adm at=10
+    set gsw = "$&asw"
+    setplot tran1
+  else
+    ac dec 40 10 10g
+    let lg = (v(sn) - v(sp))/(v(gp) - v(gn))
+    let lgdb = db(lg)
+    let lgph = 180/pi*cph(lg)
+    let adm = db((v(outp) - v(outn))/(v(gp) - v(gn)))
+    meas ac fu when lgdb=0 fall=1
+    meas ac phu find lgph when lgdb=0 fall=1
+    meas ac a10 find adm at=10
+    let pm = 180 + phu
+    let fu_mhz = fu/1e6
+    if $phase = 2
+      set pm2 = "$&pm"
+      set gain = "$&a10"
+      echo "fu_p2_mhz = $&fu_mhz"
+    else
+      set pm1 = "$&pm"
+      echo "fu_p1_mhz = $&fu_mhz"
+    end
+    setplot tran1
+
+    * common-mode loop, cut at cmctl
+    alter rcf_gp = 1
+    alter rcf_gn = 1
+    alter rcf_tp = 1e12
+    alter rcf_tn = 1e12
+    alter rcf_rp = 1e12
+    alter rcf_rn = 1e12
+    alter rcf_cc = 1e12
+    alter rcf_cr = 1
+    alter rcf_tc = 1
+    alter vtp acmag=0
+    alter vtn acmag=0
+    alter vtcm acmag=1
+    op
+    let operr = 1000*(abs(0.5*(v(outp) + v(outn)) - $socm) + abs(v(outp) - v(outn) - $sod))
+    set operr = "$&operr"
+    setplot tran1
+    let op_err_mv = 0.5*(op_err_mv + $operr + abs(op_err_mv - $operr))
+    ac dec 40 10 10g
+    let lgc = -v(cms)/v(cmc)
+    let lgcdb = db(lgc)
+    let lgcph = 180/pi*cph(lgc)
+    meas ac fuc when lgcdb=0 fall=1
+    meas ac phuc find lgcph when lgcdb=0 fall=1
+    let pmc = 180 + phuc
+    let fuc_mhz = fuc/1e6
+    if $phase = 2
+      set cmpm2 = "$&pmc"
+      echo "fu_cm_p2_mhz = $&fuc_mhz"
+    else
+      set cmpm1 = "$&pmc"
+      echo "fu_cm_p1_mhz = $&fuc_mhz"
+    end
+    setplot tran1
+  end
 end
 
 let gain_db = $gain
+let gain_swing_db = $gsw
 let pm_p2_deg = $pm2
 let pm_p1_deg = $pm1
 let cmfb_p2 = $cmpm2
 let cmfb_p1 = $cmpm1
 let pm_deg = min(pm_p1_deg, pm_p2_deg)
 let cmfb_pm_deg = min(cmfb_p1, cmfb_p2)
+echo "op_err_mv = $&op_err_mv"
 echo "gain_db = $&gain_db"
+echo "gain_swing_db = $&gain_swing_db"
 echo "pm_p2_deg = $&pm_p2_deg"
 echo "pm_p1_deg = $&pm_p1_deg"
 echo "pm_deg = $&pm_deg"

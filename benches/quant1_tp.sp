@@ -92,7 +92,7 @@ xld1_7 d1_7 vss cparasitic C=20f
 
 .control
 set num_threads=1
-save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(q1p) v(q1n) v(vcm) v(vdd)
+save v(x1p) v(x1n) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(q1p) v(q1n) v(vcm) v(vdd)
 
 * Clock j (1 to 8) tries comparator j, clock 9 tries comparator 5 with the
 * stage-2 bits all ones. x1 changes at 60 ns of the clock before, in p2.
@@ -102,8 +102,8 @@ let hi = vector(9)
 let j = 0
 while j < 8
   let ideal[j] = (2 * j - 7) / 8
-  let lo[j] = ideal[j] - 0.125
-  let hi[j] = ideal[j] + 0.125
+  let lo[j] = ideal[j] - 0.1875
+  let hi[j] = ideal[j] + 0.1875
   let j = j + 1
 end
 let ideal[8] = 0.125 - 0.25
@@ -111,8 +111,9 @@ let lo[8] = ideal[8] - 0.25
 let hi[8] = ideal[8] + 0.25
 let cmerr = 0
 let cmkick = 0
+let alpha = 0
 let step = 0
-while step < 5
+while step < 6
   let x = (lo + hi) / 2
   let tp = vector(40)
   let tn = vector(40)
@@ -145,6 +146,8 @@ while step < 5
   tran 1n 996n 0 10n
   let vh = 0.5 * v(vdd)[0]
   let cmv = v(q1p) + v(q1n) - 2 * v(vcm)
+  let qdiff = v(q1p) - v(q1n)
+  let xdiff = v(x1p) - v(x1n)
   let j = 0
   while j < 9
     let k = j
@@ -183,6 +186,14 @@ while step < 5
     end
     let tstrobe = j * 100e-9 + 150e-9
     let tkick = j * 100e-9 + 150.6e-9
+    if j = 0
+      meas tran qlow find qdiff at=$&tstrobe
+      meas tran xlow find xdiff at=$&tstrobe
+    end
+    if j = 7
+      meas tran qhigh find qdiff at=$&tstrobe
+      meas tran xhigh find xdiff at=$&tstrobe
+    end
     meas tran cms find cmv at=$&tstrobe
     meas tran cmk find cmv at=$&tkick
     if abs(cms) > abs(cmerr)
@@ -193,6 +204,8 @@ while step < 5
     end
     let j = j + 1
   end
+* alpha from the q1 and x1 differences of the first and eighth clocks
+  let alpha = (qhigh - qlow) / (xhigh - xlow)
   destroy all
   let step = step + 1
 end
@@ -218,5 +231,6 @@ echo "tp_err_lsb = $&tperr"
 echo "v2_step_lsb = $&v2step"
 echo "q1cm_err_mv = $&cmerrmv"
 echo "q1cm_kick_mv = $&cmkickmv"
+echo "alpha_meas = $&alpha"
 .endc
 .end

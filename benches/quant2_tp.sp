@@ -13,11 +13,17 @@ vrn vrn_src 0 0.4
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
 
-* x2 through 200 ohm in place of the second integrator's output
-vx2p x2p_src 0 pwl(0 0.6 1 0.6)
-vx2n x2n_src 0 pwl(0 0.6 1 0.6)
-rx2p x2p_src x2p 200
-rx2n x2n_src x2n 200
+* x2 from a stand-in for OTA2 in its hold phase: 0.8 mS with the 0.5 pF
+* feedback capacitor at a feedback factor of about 0.7 gives 1.8 kohm, and
+* 0.5 pF of load plus the feedback path give 0.65 pF; its common-mode
+* loop holds x2 at the ladder's vcm
+evcm x2cm 0 vcm 0 1
+vx2p x2p_src x2cm pwl(0 0 1 0)
+vx2n x2n_src x2cm pwl(0 0 1 0)
+rx2p x2p_src x2p 1.8k
+rx2n x2n_src x2n 1.8k
+cx2p x2p 0 0.65p
+cx2n x2n 0 0.65p
 
 * strobe through 50 ohm, 0.2 ns edges, rising 2.5 ns after CLK
 vl2 l2_src 0 pulse(0 {vdd} 2.4n 0.2n 0.2n 49.6n 100n)
@@ -40,6 +46,8 @@ xld2_5 d2_5 vss cparasitic C=20f
 xld2_6 d2_6 vss cparasitic C=20f
 xld2_7 d2_7 vss cparasitic C=20f
 
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(vdd)
@@ -52,17 +60,17 @@ let hi = vector(8)
 let j = 0
 while j < 8
   let ideal[j] = (2 * j - 7) / 16
-  let lo[j] = ideal[j] - 0.0625
-  let hi[j] = ideal[j] + 0.0625
+  let lo[j] = ideal[j] - 0.09375
+  let hi[j] = ideal[j] + 0.09375
   let j = j + 1
 end
 let step = 0
-while step < 7
+while step < 6
   let x = (lo + hi) / 2
   let tp = vector(36)
   let tn = vector(36)
-  let tp[1] = 0.6
-  let tn[1] = 0.6
+  let tp[1] = 0
+  let tn[1] = 0
   let prev = 0
   let j = 0
   while j < 8
@@ -70,21 +78,21 @@ while step < 7
     let tp[ia] = j * 100e-9 + 60e-9
     let tn[ia] = tp[ia]
     let ia = ia + 1
-    let tp[ia] = 0.6 + 0.2 * prev
-    let tn[ia] = 0.6 - 0.2 * prev
+    let tp[ia] = 0.2 * prev
+    let tn[ia] = -0.2 * prev
     let ia = ia + 1
     let tp[ia] = j * 100e-9 + 60.2e-9
     let tn[ia] = tp[ia]
     let ia = ia + 1
-    let tp[ia] = 0.6 + 0.2 * x[j]
-    let tn[ia] = 0.6 - 0.2 * x[j]
+    let tp[ia] = 0.2 * x[j]
+    let tn[ia] = -0.2 * x[j]
     let prev = x[j]
     let j = j + 1
   end
   let tp[34] = 1e-6
-  let tp[35] = 0.6 + 0.2 * prev
+  let tp[35] = 0.2 * prev
   let tn[34] = 1e-6
-  let tn[35] = 0.6 - 0.2 * prev
+  let tn[35] = -0.2 * prev
   alter @vx2p[pwl] = tp
   alter @vx2n[pwl] = tn
   tran 1n 896n 0 10n

@@ -6,32 +6,33 @@
 .param nrst=10
 * tran stops two clocks after the step; keep it in step with nrst
 .param nstep={nrst + 3}
-.options method=gear
+.options method=gear gmin=1e-9
 
-* supply and references through their source impedances
-vsup vdd 0 {vdd}
-vrp vrp_src 0 0.8
+* supply and references through their source impedances, ramped from zero (no DC path
+* on the summing nodes)
+vsup vdd 0 pwl(0 0 100n {vdd})
+vrp vrp_src 0 pwl(0 0 100n 0.8)
 rrp vrp_src vrp_mid 10
 lrp vrp_mid vrefp 1n
-vrn vrn_src 0 0.4
+vrn vrn_src 0 pwl(0 0 100n 0.4)
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
 
 * clock and reset
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+vclk clk_src 0 pulse(0 {vdd} 200n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 {vdd} {nrst*100n + 25n} {vdd} {nrst*100n + 25.2n} 0)
 rrst rst_src rst 50
 xinv rst rstb vdd 0 inv
 
 * x1 stands in for OTA1 through 200 ohm: zero, then +0.25 FS from 10 ns into clock nstep
-vxp xp_src 0 pwl(0 0.6 {nstep*100n + 10n} 0.6 {nstep*100n + 11n} 0.65)
+vxp xp_src 0 pwl(0 0 100n 0.6 {nstep*100n + 10n} 0.6 {nstep*100n + 11n} 0.65)
 rxp xp_src x1p 200
-vxn xn_src 0 pwl(0 0.6 {nstep*100n + 10n} 0.6 {nstep*100n + 11n} 0.55)
+vxn xn_src 0 pwl(0 0 100n 0.6 {nstep*100n + 10n} 0.6 {nstep*100n + 11n} 0.55)
 rxn xn_src x1n 200
 
 * stage-1 code for the DAC1 copy held at mid scale (four ones)
-vhi hi_src 0 {vdd}
+vhi hi_src 0 pwl(0 0 100n {vdd})
 vlo lo_src 0 0
 rd0 hi_src d1_0 50
 rd1 hi_src d1_1 50
@@ -69,7 +70,7 @@ xq1 q1p q1n x1p x1n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2
 .control
 set num_threads=1
 save v(q1p) v(q1n) v(x2p) v(x2n) v(p2) v(l1) v(vdd)
-tran 0.1n 1.5u
+tran 0.1n 1.5u 0 1n uic
 set wr_vecnames
 set wr_singlescale
 wrdata s2fb.txt v(q1p) v(q1n) v(x2p) v(x2n) v(p2) v(l1) v(vdd)

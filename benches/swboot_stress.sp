@@ -55,7 +55,7 @@ bdiff ron_dv 0 v = v(b6) - v(b7)
 set num_threads=1
 option method=gear
 save v(in) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(ck) v(ckb) v(vdd) v(vss) v(ron_dv) i(vdd)
-save v(xdut.bot) v(xdut.ckbd) v(xdut.ckbn) v(xdut.ckbr) v(xdut.g) v(xdut.mid) v(xdut.top) v(xdut.x)
+save v(xdut.bot) v(xdut.ckbd) v(xdut.g) v(xdut.mid) v(xdut.top) v(xdut.x)
 tran 20p 1100n
 
 * every terminal pair of every device except the wire estimates
@@ -96,55 +96,15 @@ if pair > vmax_pair_v
   let vmax_pair_v = pair
   set worst = "ckbd-vss of M3"
 end
-let pair = vecmax(abs(v(ckb) - v(xdut.ckbr)))
+let pair = vecmax(abs(v(ckb) - v(xdut.ckbd)))
 if pair > vmax_pair_v
   let vmax_pair_v = pair
-  set worst = "ckb-ckbr of M18"
-end
-let pair = vecmax(abs(v(ckb) - v(vdd)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckb-vdd of M18"
-end
-let pair = vecmax(abs(v(xdut.ckbr) - v(vdd)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckbr-vdd of M18"
+  set worst = "ckb-ckbd of R1"
 end
 let pair = vecmax(abs(v(ckb) - v(vss)))
 if pair > vmax_pair_v
   let vmax_pair_v = pair
-  set worst = "ckb-vss of M19"
-end
-let pair = vecmax(abs(v(xdut.ckbr) - v(vss)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckbr-vss of M19"
-end
-let pair = vecmax(abs(v(xdut.ckbn) - v(xdut.ckbr)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckbn-ckbr of R1"
-end
-let pair = vecmax(abs(v(xdut.ckbn) - v(vss)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckbn-vss of R1"
-end
-let pair = vecmax(abs(v(xdut.ckbd) - v(xdut.ckbn)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckbd-ckbn of M20"
-end
-let pair = vecmax(abs(v(xdut.ckbd) - v(vdd)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckbd-vdd of M20"
-end
-let pair = vecmax(abs(v(xdut.ckbn) - v(vdd)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "ckbn-vdd of M20"
+  set worst = "ckb-vss of R1"
 end
 let pair = vecmax(abs(v(xdut.g) - v(xdut.x)))
 if pair > vmax_pair_v
@@ -186,15 +146,25 @@ if pair > vmax_pair_v
   let vmax_pair_v = pair
   set worst = "bot-ck of M7"
 end
-let pair = vecmax(abs(v(ck) - v(vss)))
+let pair = vecmax(abs(v(xdut.bot) - v(ckb)))
 if pair > vmax_pair_v
   let vmax_pair_v = pair
-  set worst = "ck-vss of M7"
+  set worst = "bot-ckb of M18"
 end
-let pair = vecmax(abs(v(vss) - v(xdut.x)))
+let pair = vecmax(abs(v(xdut.bot) - v(vdd)))
 if pair > vmax_pair_v
   let vmax_pair_v = pair
-  set worst = "vss-x of M7"
+  set worst = "bot-vdd of M18"
+end
+let pair = vecmax(abs(v(ckb) - v(vdd)))
+if pair > vmax_pair_v
+  let vmax_pair_v = pair
+  set worst = "ckb-vdd of M18"
+end
+let pair = vecmax(abs(v(ckb) - v(xdut.x)))
+if pair > vmax_pair_v
+  let vmax_pair_v = pair
+  set worst = "ckb-x of M18"
 end
 let pair = vecmax(abs(v(xdut.bot) - v(in)))
 if pair > vmax_pair_v
@@ -206,6 +176,11 @@ if pair > vmax_pair_v
   let vmax_pair_v = pair
   set worst = "g-in of M1"
 end
+let pair = vecmax(abs(v(xdut.bot) - v(xdut.mid)))
+if pair > vmax_pair_v
+  let vmax_pair_v = pair
+  set worst = "bot-mid of M8"
+end
 let pair = vecmax(abs(v(xdut.g) - v(xdut.mid)))
 if pair > vmax_pair_v
   let vmax_pair_v = pair
@@ -216,10 +191,10 @@ if pair > vmax_pair_v
   let vmax_pair_v = pair
   set worst = "mid-vdd of M8"
 end
-let pair = vecmax(abs(v(ckb) - v(xdut.mid)))
+let pair = vecmax(abs(v(xdut.ckbd) - v(xdut.mid)))
 if pair > vmax_pair_v
   let vmax_pair_v = pair
-  set worst = "ckb-mid of M9"
+  set worst = "ckbd-mid of M9"
 end
 let pair = vecmax(abs(v(xdut.mid) - v(vss)))
 if pair > vmax_pair_v
@@ -345,11 +320,6 @@ let pair = vecmax(abs(v(b7) - v(in)))
 if pair > vmax_pair_v
   let vmax_pair_v = pair
   set worst = "b7-in of M17"
-end
-let pair = vecmax(abs(v(xdut.bot) - v(vdd)))
-if pair > vmax_pair_v
-  let vmax_pair_v = pair
-  set worst = "bot-vdd of D1"
 end
 let pair = vecmax(abs(v(vdd) - v(vss)))
 if pair > vmax_pair_v

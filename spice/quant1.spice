@@ -7,70 +7,73 @@
 + t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 vdd vss
 
 * C_x, 32 units per side, plates to x1 in p1 and to vcm in p2d
-xcxp0 q1p cxp cap_cmim w=5u l=5u
-xcxp1 q1p cxp cap_cmim w=5u l=5u
-xcxp2 q1p cxp cap_cmim w=5u l=5u
-xcxp3 q1p cxp cap_cmim w=5u l=5u
-xcxp4 q1p cxp cap_cmim w=5u l=5u
-xcxp5 q1p cxp cap_cmim w=5u l=5u
-xcxp6 q1p cxp cap_cmim w=5u l=5u
-xcxp7 q1p cxp cap_cmim w=5u l=5u
-xcxp8 q1p cxp cap_cmim w=5u l=5u
-xcxp9 q1p cxp cap_cmim w=5u l=5u
-xcxp10 q1p cxp cap_cmim w=5u l=5u
-xcxp11 q1p cxp cap_cmim w=5u l=5u
-xcxp12 q1p cxp cap_cmim w=5u l=5u
-xcxp13 q1p cxp cap_cmim w=5u l=5u
-xcxp14 q1p cxp cap_cmim w=5u l=5u
-xcxp15 q1p cxp cap_cmim w=5u l=5u
-xcxp16 q1p cxp cap_cmim w=5u l=5u
-xcxp17 q1p cxp cap_cmim w=5u l=5u
-xcxp18 q1p cxp cap_cmim w=5u l=5u
-xcxp19 q1p cxp cap_cmim w=5u l=5u
-xcxp20 q1p cxp cap_cmim w=5u l=5u
-xcxp21 q1p cxp cap_cmim w=5u l=5u
-xcxp22 q1p cxp cap_cmim w=5u l=5u
-xcxp23 q1p cxp cap_cmim w=5u l=5u
-xcxp24 q1p cxp cap_cmim w=5u l=5u
-xcxp25 q1p cxp cap_cmim w=5u l=5u
-xcxp26 q1p cxp cap_cmim w=5u l=5u
-xcxp27 q1p cxp cap_cmim w=5u l=5u
-xcxp28 q1p cxp cap_cmim w=5u l=5u
-xcxp29 q1p cxp cap_cmim w=5u l=5u
-xcxp30 q1p cxp cap_cmim w=5u l=5u
-xcxp31 q1p cxp cap_cmim w=5u l=5u
-xcxn0 q1n cxn cap_cmim w=5u l=5u
-xcxn1 q1n cxn cap_cmim w=5u l=5u
-xcxn2 q1n cxn cap_cmim w=5u l=5u
-xcxn3 q1n cxn cap_cmim w=5u l=5u
-xcxn4 q1n cxn cap_cmim w=5u l=5u
-xcxn5 q1n cxn cap_cmim w=5u l=5u
-xcxn6 q1n cxn cap_cmim w=5u l=5u
-xcxn7 q1n cxn cap_cmim w=5u l=5u
-xcxn8 q1n cxn cap_cmim w=5u l=5u
-xcxn9 q1n cxn cap_cmim w=5u l=5u
-xcxn10 q1n cxn cap_cmim w=5u l=5u
-xcxn11 q1n cxn cap_cmim w=5u l=5u
-xcxn12 q1n cxn cap_cmim w=5u l=5u
-xcxn13 q1n cxn cap_cmim w=5u l=5u
-xcxn14 q1n cxn cap_cmim w=5u l=5u
-xcxn15 q1n cxn cap_cmim w=5u l=5u
-xcxn16 q1n cxn cap_cmim w=5u l=5u
-xcxn17 q1n cxn cap_cmim w=5u l=5u
-xcxn18 q1n cxn cap_cmim w=5u l=5u
-xcxn19 q1n cxn cap_cmim w=5u l=5u
-xcxn20 q1n cxn cap_cmim w=5u l=5u
-xcxn21 q1n cxn cap_cmim w=5u l=5u
-xcxn22 q1n cxn cap_cmim w=5u l=5u
-xcxn23 q1n cxn cap_cmim w=5u l=5u
-xcxn24 q1n cxn cap_cmim w=5u l=5u
-xcxn25 q1n cxn cap_cmim w=5u l=5u
-xcxn26 q1n cxn cap_cmim w=5u l=5u
-xcxn27 q1n cxn cap_cmim w=5u l=5u
-xcxn28 q1n cxn cap_cmim w=5u l=5u
-xcxn29 q1n cxn cap_cmim w=5u l=5u
-xcxn30 q1n cxn cap_cmim w=5u l=5u
-xcxn31 q1n cxn cap_cmim w=5u l=5u
+* Units are the smallest valid MIM (7 um). At this size the eight comparator
+* gates, the park switch and the wiring already bring alpha to 0.75, so the
+* trim capacitor from q1 to vss is left out.
+xcxp0 q1p cxp cap_cmim w=7u l=7u
+xcxp1 q1p cxp cap_cmim w=7u l=7u
+xcxp2 q1p cxp cap_cmim w=7u l=7u
+xcxp3 q1p cxp cap_cmim w=7u l=7u
+xcxp4 q1p cxp cap_cmim w=7u l=7u
+xcxp5 q1p cxp cap_cmim w=7u l=7u
+xcxp6 q1p cxp cap_cmim w=7u l=7u
+xcxp7 q1p cxp cap_cmim w=7u l=7u
+xcxp8 q1p cxp cap_cmim w=7u l=7u
+xcxp9 q1p cxp cap_cmim w=7u l=7u
+xcxp10 q1p cxp cap_cmim w=7u l=7u
+xcxp11 q1p cxp cap_cmim w=7u l=7u
+xcxp12 q1p cxp cap_cmim w=7u l=7u
+xcxp13 q1p cxp cap_cmim w=7u l=7u
+xcxp14 q1p cxp cap_cmim w=7u l=7u
+xcxp15 q1p cxp cap_cmim w=7u l=7u
+xcxp16 q1p cxp cap_cmim w=7u l=7u
+xcxp17 q1p cxp cap_cmim w=7u l=7u
+xcxp18 q1p cxp cap_cmim w=7u l=7u
+xcxp19 q1p cxp cap_cmim w=7u l=7u
+xcxp20 q1p cxp cap_cmim w=7u l=7u
+xcxp21 q1p cxp cap_cmim w=7u l=7u
+xcxp22 q1p cxp cap_cmim w=7u l=7u
+xcxp23 q1p cxp cap_cmim w=7u l=7u
+xcxp24 q1p cxp cap_cmim w=7u l=7u
+xcxp25 q1p cxp cap_cmim w=7u l=7u
+xcxp26 q1p cxp cap_cmim w=7u l=7u
+xcxp27 q1p cxp cap_cmim w=7u l=7u
+xcxp28 q1p cxp cap_cmim w=7u l=7u
+xcxp29 q1p cxp cap_cmim w=7u l=7u
+xcxp30 q1p cxp cap_cmim w=7u l=7u
+xcxp31 q1p cxp cap_cmim w=7u l=7u
+xcxn0 q1n cxn cap_cmim w=7u l=7u
+xcxn1 q1n cxn cap_cmim w=7u l=7u
+xcxn2 q1n cxn cap_cmim w=7u l=7u
+xcxn3 q1n cxn cap_cmim w=7u l=7u
+xcxn4 q1n cxn cap_cmim w=7u l=7u
+xcxn5 q1n cxn cap_cmim w=7u l=7u
+xcxn6 q1n cxn cap_cmim w=7u l=7u
+xcxn7 q1n cxn cap_cmim w=7u l=7u
+xcxn8 q1n cxn cap_cmim w=7u l=7u
+xcxn9 q1n cxn cap_cmim w=7u l=7u
+xcxn10 q1n cxn cap_cmim w=7u l=7u
+xcxn11 q1n cxn cap_cmim w=7u l=7u
+xcxn12 q1n cxn cap_cmim w=7u l=7u
+xcxn13 q1n cxn cap_cmim w=7u l=7u
+xcxn14 q1n cxn cap_cmim w=7u l=7u
+xcxn15 q1n cxn cap_cmim w=7u l=7u
+xcxn16 q1n cxn cap_cmim w=7u l=7u
+xcxn17 q1n cxn cap_cmim w=7u l=7u
+xcxn18 q1n cxn cap_cmim w=7u l=7u
+xcxn19 q1n cxn cap_cmim w=7u l=7u
+xcxn20 q1n cxn cap_cmim w=7u l=7u
+xcxn21 q1n cxn cap_cmim w=7u l=7u
+xcxn22 q1n cxn cap_cmim w=7u l=7u
+xcxn23 q1n cxn cap_cmim w=7u l=7u
+xcxn24 q1n cxn cap_cmim w=7u l=7u
+xcxn25 q1n cxn cap_cmim w=7u l=7u
+xcxn26 q1n cxn cap_cmim w=7u l=7u
+xcxn27 q1n cxn cap_cmim w=7u l=7u
+xcxn28 q1n cxn cap_cmim w=7u l=7u
+xcxn29 q1n cxn cap_cmim w=7u l=7u
+xcxn30 q1n cxn cap_cmim w=7u l=7u
+xcxn31 q1n cxn cap_cmim w=7u l=7u
 xsxp x1p cxp p1 p1b vdd vss swtg
 xsxcp vcm cxp p2d p2db vdd vss swtg
 xsxn x1n cxn p1 p1b vdd vss swtg
@@ -81,50 +84,50 @@ xsxcn vcm cxn p2d p2db vdd vss swtg
 xsel2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
 + r2p_0 r2p_1 r2p_2 r2p_3 r2p_4 r2p_5 r2p_6 r2p_7 r2n_0 r2n_1 r2n_2 r2n_3 r2n_4 r2n_5 r2n_6 r2n_7
 + vrefp vrefn vdd vss dacsel
-xcvp0 q1p cvp0 cap_cmim w=5u l=5u
-xcvn0 q1n cvn0 cap_cmim w=5u l=5u
+xcvp0 q1p cvp0 cap_cmim w=7u l=7u
+xcvn0 q1n cvn0 cap_cmim w=7u l=7u
 xsvpr0 r2p_0 cvp0 p1 p1b vdd vss swtg
 xsvpc0 vcm cvp0 p2d p2db vdd vss swtg
 xsvnr0 r2n_0 cvn0 p1 p1b vdd vss swtg
 xsvnc0 vcm cvn0 p2d p2db vdd vss swtg
-xcvp1 q1p cvp1 cap_cmim w=5u l=5u
-xcvn1 q1n cvn1 cap_cmim w=5u l=5u
+xcvp1 q1p cvp1 cap_cmim w=7u l=7u
+xcvn1 q1n cvn1 cap_cmim w=7u l=7u
 xsvpr1 r2p_1 cvp1 p1 p1b vdd vss swtg
 xsvpc1 vcm cvp1 p2d p2db vdd vss swtg
 xsvnr1 r2n_1 cvn1 p1 p1b vdd vss swtg
 xsvnc1 vcm cvn1 p2d p2db vdd vss swtg
-xcvp2 q1p cvp2 cap_cmim w=5u l=5u
-xcvn2 q1n cvn2 cap_cmim w=5u l=5u
+xcvp2 q1p cvp2 cap_cmim w=7u l=7u
+xcvn2 q1n cvn2 cap_cmim w=7u l=7u
 xsvpr2 r2p_2 cvp2 p1 p1b vdd vss swtg
 xsvpc2 vcm cvp2 p2d p2db vdd vss swtg
 xsvnr2 r2n_2 cvn2 p1 p1b vdd vss swtg
 xsvnc2 vcm cvn2 p2d p2db vdd vss swtg
-xcvp3 q1p cvp3 cap_cmim w=5u l=5u
-xcvn3 q1n cvn3 cap_cmim w=5u l=5u
+xcvp3 q1p cvp3 cap_cmim w=7u l=7u
+xcvn3 q1n cvn3 cap_cmim w=7u l=7u
 xsvpr3 r2p_3 cvp3 p1 p1b vdd vss swtg
 xsvpc3 vcm cvp3 p2d p2db vdd vss swtg
 xsvnr3 r2n_3 cvn3 p1 p1b vdd vss swtg
 xsvnc3 vcm cvn3 p2d p2db vdd vss swtg
-xcvp4 q1p cvp4 cap_cmim w=5u l=5u
-xcvn4 q1n cvn4 cap_cmim w=5u l=5u
+xcvp4 q1p cvp4 cap_cmim w=7u l=7u
+xcvn4 q1n cvn4 cap_cmim w=7u l=7u
 xsvpr4 r2p_4 cvp4 p1 p1b vdd vss swtg
 xsvpc4 vcm cvp4 p2d p2db vdd vss swtg
 xsvnr4 r2n_4 cvn4 p1 p1b vdd vss swtg
 xsvnc4 vcm cvn4 p2d p2db vdd vss swtg
-xcvp5 q1p cvp5 cap_cmim w=5u l=5u
-xcvn5 q1n cvn5 cap_cmim w=5u l=5u
+xcvp5 q1p cvp5 cap_cmim w=7u l=7u
+xcvn5 q1n cvn5 cap_cmim w=7u l=7u
 xsvpr5 r2p_5 cvp5 p1 p1b vdd vss swtg
 xsvpc5 vcm cvp5 p2d p2db vdd vss swtg
 xsvnr5 r2n_5 cvn5 p1 p1b vdd vss swtg
 xsvnc5 vcm cvn5 p2d p2db vdd vss swtg
-xcvp6 q1p cvp6 cap_cmim w=5u l=5u
-xcvn6 q1n cvn6 cap_cmim w=5u l=5u
+xcvp6 q1p cvp6 cap_cmim w=7u l=7u
+xcvn6 q1n cvn6 cap_cmim w=7u l=7u
 xsvpr6 r2p_6 cvp6 p1 p1b vdd vss swtg
 xsvpc6 vcm cvp6 p2d p2db vdd vss swtg
 xsvnr6 r2n_6 cvn6 p1 p1b vdd vss swtg
 xsvnc6 vcm cvn6 p2d p2db vdd vss swtg
-xcvp7 q1p cvp7 cap_cmim w=5u l=5u
-xcvn7 q1n cvn7 cap_cmim w=5u l=5u
+xcvp7 q1p cvp7 cap_cmim w=7u l=7u
+xcvn7 q1n cvn7 cap_cmim w=7u l=7u
 xsvpr7 r2p_7 cvp7 p1 p1b vdd vss swtg
 xsvpc7 vcm cvp7 p2d p2db vdd vss swtg
 xsvnr7 r2n_7 cvn7 p1 p1b vdd vss swtg

@@ -148,10 +148,10 @@ C {lab_pin.sym} 1040 -1200 0 0 {name=l102 sig_type=std_logic lab=clkt}
 C {lab_pin.sym} 1160 -1200 0 0 {name=l103 sig_type=std_logic lab=dl2_r}
 C {lab_pin.sym} 1080 -1240 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 -1160 0 0 {name=l105 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1250 -1200 0 0 {name=Rdl2 w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 -1200 0 0 {name=Rdl2 w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 -1230 0 0 {name=l106 sig_type=std_logic lab=dl2_r}
 C {lab_pin.sym} 1250 -1170 0 0 {name=l107 sig_type=std_logic lab=dl2_c}
-T {L2 about 2.5 ns after CLK rises} 1290 -1210 0 0 0.2 0.2 {}
+T {L2 midway between p2 open and p1 close} 1290 -1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -1200 0 0 {name=Cdl2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -1230 0 0 {name=l108 sig_type=std_logic lab=dl2_c}
 C {lab_pin.sym} 1400 -1170 0 0 {name=l109 sig_type=std_logic lab=vss}

@@ -4,54 +4,54 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tails}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {own tail, no current stealing} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=0.45u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=tails}
-C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=inp}
+T {clocked tail shared by both pairs} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M12 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 280 30 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 0 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {signal pair, offset against gate load} 300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M3 l=0.45u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=tails}
-C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=inn}
+T {bleed, settles the tail early in reset} 300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 sig_type=std_logic lab=xl}
+C {lab_pin.sym} 540 30 0 0 {name=l10 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 500 0 0 0 {name=l11 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {signal pair, offset against gate load} 560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=0.45u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=tailr}
-C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=refn}
+T {signal pair, area for 5 mV sigma} 560 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M3 l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 800 30 0 0 {name=l14 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 760 0 0 0 {name=l15 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {reference pair, equal to signal pair} 820 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M5 l=0.45u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=tailr}
-C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=refp}
+T {signal pair, area for 5 mV sigma} 820 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=M4 l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l17 sig_type=std_logic lab=xl}
+C {lab_pin.sym} 1060 30 0 0 {name=l18 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1020 0 0 0 {name=l19 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {reference pair, equal to signal pair} 1080 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=tailr}
-C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=clk}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=M5 l=0.6u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l21 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 1320 30 0 0 {name=l22 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=refp}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {own tail, no current stealing} 1340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M6 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference pair, equal to signal pair} 1340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=M6 l=0.6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=l25 sig_type=std_logic lab=outl}
 C {lab_pin.sym} 1580 30 0 0 {name=l26 sig_type=std_logic lab=xl}
 C {lab_pin.sym} 1540 0 0 0 {name=l27 sig_type=std_logic lab=outr}
 C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {latch nmos, small for low offset} 1600 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M7 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {latch nmos, long for matching} 1600 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M7 l=0.6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l29 sig_type=std_logic lab=outr}
 C {lab_pin.sym} 1840 30 0 0 {name=l30 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 1800 0 0 0 {name=l31 sig_type=std_logic lab=outl}
 C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {latch nmos, small for low offset} 1860 -60 0 0 0.2 0.2 {}
+T {latch nmos, long for matching} 1860 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M8 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l34 sig_type=std_logic lab=outl}
@@ -69,125 +69,91 @@ C {lab_pin.sym} 540 170 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 230 0 0 {name=l42 sig_type=std_logic lab=outl}
 C {lab_pin.sym} 500 200 0 0 {name=l43 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 540 200 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {reset, minimum load on outputs} 560 140 0 0 0.2 0.2 {}
+T {reset, light load on outputs} 560 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=M11 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 230 0 0 {name=l46 sig_type=std_logic lab=outr}
 C {lab_pin.sym} 760 200 0 0 {name=l47 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 800 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {reset, minimum load on outputs} 820 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M12 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset, light load on outputs} 820 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 230 0 0 {name=l50 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 1020 200 0 0 {name=l51 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1060 230 0 0 {name=l50 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1020 200 0 0 {name=l51 sig_type=std_logic lab=outl}
 C {lab_pin.sym} 1060 200 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {reset of pair drains, no memory} 1080 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M13 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum, little state-dependent load} 1080 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 230 0 0 {name=l54 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1280 200 0 0 {name=l55 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 1320 230 0 0 {name=l54 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1280 200 0 0 {name=l55 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1320 200 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {reset of pair drains, no memory} 1340 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 200 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 170 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 230 0 0 {name=l58 sig_type=std_logic lab=set}
+T {feedback pull-up drives q} 1340 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 200 0 0 {name=M15 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 170 0 0 {name=l57 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 1580 230 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1540 200 0 0 {name=l59 sig_type=std_logic lab=outl}
-C {lab_pin.sym} 1580 200 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {small buffer, light load on outl} 1600 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 200 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 170 0 0 {name=l61 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1840 230 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1800 200 0 0 {name=l63 sig_type=std_logic lab=outl}
+C {lab_pin.sym} 1580 200 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {at vss, load free of the state} 1600 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 200 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 170 0 0 {name=l61 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1840 230 0 0 {name=l62 sig_type=std_logic lab=nq}
+C {lab_pin.sym} 1800 200 0 0 {name=l63 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1840 200 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {small buffer, light load on outl} 1860 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series pull-down} 1860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 430 0 0 {name=l66 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 20 430 0 0 {name=l66 sig_type=std_logic lab=qb}
 C {lab_pin.sym} -20 400 0 0 {name=l67 sig_type=std_logic lab=outr}
 C {lab_pin.sym} 20 400 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {small buffer, light load on outr} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 370 0 0 {name=l69 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 280 430 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 400 0 0 {name=l71 sig_type=std_logic lab=outr}
-C {lab_pin.sym} 280 400 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {small buffer, light load on outr} 300 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 430 0 0 {name=l74 sig_type=std_logic lab=pq}
-C {lab_pin.sym} 500 400 0 0 {name=l75 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 540 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {series pull-up, drives q load} 560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 400 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l77 sig_type=std_logic lab=pq}
-C {lab_pin.sym} 800 430 0 0 {name=l78 sig_type=std_logic lab=q}
-C {lab_pin.sym} 760 400 0 0 {name=l79 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 800 400 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {series pull-up, drives q load} 820 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 400 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 370 0 0 {name=l81 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1060 430 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 400 0 0 {name=l83 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1060 400 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {nor pull-down} 1080 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l85 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1320 430 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1280 400 0 0 {name=l87 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1320 400 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {nor pull-down} 1340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 400 0 0 {name=M22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 370 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 430 0 0 {name=l90 sig_type=std_logic lab=pqb}
-C {lab_pin.sym} 1540 400 0 0 {name=l91 sig_type=std_logic lab=set}
-C {lab_pin.sym} 1580 400 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {series pull-up, drives qb load} 1600 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 400 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 370 0 0 {name=l93 sig_type=std_logic lab=pqb}
-C {lab_pin.sym} 1840 430 0 0 {name=l94 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1800 400 0 0 {name=l95 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1840 400 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {series pull-up, drives qb load} 1860 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M24 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l97 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 20 630 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l99 sig_type=std_logic lab=set}
-C {lab_pin.sym} 20 600 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {nor pull-down} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 600 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 570 0 0 {name=l101 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 280 630 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 600 0 0 {name=l103 sig_type=std_logic lab=q}
-C {lab_pin.sym} 280 600 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {nor pull-down} 300 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 600 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l105 sig_type=std_logic lab=outl}
-C {lab_pin.sym} 520 630 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {local wiring} 540 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 600 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 570 0 0 {name=l107 sig_type=std_logic lab=outr}
-C {lab_pin.sym} 780 630 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {local wiring} 800 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 600 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 570 0 0 {name=l109 sig_type=std_logic lab=xl}
-C {lab_pin.sym} 1040 630 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {local wiring} 1060 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 0 {name=l111 sig_type=std_logic lab=xr}
-C {lab_pin.sym} 1300 630 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {local wiring} 1320 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 600 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1560 570 0 0 {name=l113 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1560 630 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {latch wiring} 1580 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 600 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 0 {name=l115 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1820 630 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {latch wiring} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l117 sig_type=std_logic lab=clk}
-C {lab_pin.sym} 0 830 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {clock stub} 20 740 0 0 0.2 0.2 {}
+T {minimum, little state-dependent load} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 400 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 370 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 430 0 0 {name=l70 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 240 400 0 0 {name=l71 sig_type=std_logic lab=q}
+C {lab_pin.sym} 280 400 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {feedback pull-up drives qb} 300 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 370 0 0 {name=l73 sig_type=std_logic lab=nqb}
+C {lab_pin.sym} 540 430 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 400 0 0 {name=l75 sig_type=std_logic lab=outr}
+C {lab_pin.sym} 540 400 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {at vss, load free of the state} 560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 370 0 0 {name=l77 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 800 430 0 0 {name=l78 sig_type=std_logic lab=nqb}
+C {lab_pin.sym} 760 400 0 0 {name=l79 sig_type=std_logic lab=q}
+C {lab_pin.sym} 800 400 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {series pull-down} 820 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 400 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 370 0 0 {name=l81 sig_type=std_logic lab=outl}
+C {lab_pin.sym} 1040 430 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {local wiring} 1060 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 370 0 0 {name=l83 sig_type=std_logic lab=outr}
+C {lab_pin.sym} 1300 430 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {local wiring} 1320 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1560 400 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1560 370 0 0 {name=l85 sig_type=std_logic lab=xl}
+C {lab_pin.sym} 1560 430 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {local wiring} 1580 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 400 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l87 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 1820 430 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {local wiring} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l89 sig_type=std_logic lab=q}
+C {lab_pin.sym} 0 630 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {latch wiring} 20 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 260 600 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 260 570 0 0 {name=l91 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 260 630 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {latch wiring} 280 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 520 600 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 520 570 0 0 {name=l93 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 520 630 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {clock stub} 540 540 0 0 0.2 0.2 {}
+T {The latch reads outl and outr through the bottom nmos of each nand and a minimum pmos, so its load on the core hardly depends on the stored bit.} -400 -200 0 0 0.2 0.2 {}
+T {The bleed holds the tail a few hundred mV up in reset, so the input gates reach their reset charge before q1 is released.} -400 -170 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=refp}

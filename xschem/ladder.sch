@@ -263,71 +263,71 @@ T {455 ohm unit, 14 uA string} 1840 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=C1 model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l129 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 0 1630 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {3 pF, parking charge of q1 and C_x} 20 1540 0 0 0.2 0.2 {}
+T {3 pF, parking charge of q1, C_x and C_v} 20 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 260 1600 0 0 {name=C2 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1570 0 0 {name=l131 sig_type=std_logic lab=t1m7}
 C {lab_pin.sym} 260 1630 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 280 1540 0 0 0.2 0.2 {}
+T {kick per gate close to floating q1} 280 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 1600 0 0 {name=C3 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l133 sig_type=std_logic lab=t1m5}
 C {lab_pin.sym} 520 1630 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 540 1540 0 0 0.2 0.2 {}
+T {kick per gate close to floating q1} 540 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 1600 0 0 {name=C4 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1570 0 0 {name=l135 sig_type=std_logic lab=t1m3}
 C {lab_pin.sym} 780 1630 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 800 1540 0 0 0.2 0.2 {}
+T {kick per gate close to floating q1} 800 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 1600 0 0 {name=C5 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1570 0 0 {name=l137 sig_type=std_logic lab=t1m1}
 C {lab_pin.sym} 1040 1630 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1060 1540 0 0 0.2 0.2 {}
+T {kick per gate close to floating q1} 1060 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 1600 0 0 {name=C6 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1570 0 0 {name=l139 sig_type=std_logic lab=t1p1}
 C {lab_pin.sym} 1300 1630 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1320 1540 0 0 0.2 0.2 {}
+T {kick per gate close to floating q1} 1320 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1560 1600 0 0 {name=C7 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1570 0 0 {name=l141 sig_type=std_logic lab=t1p3}
 C {lab_pin.sym} 1560 1630 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1580 1540 0 0 0.2 0.2 {}
+T {kick per gate close to floating q1} 1580 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1820 1600 0 0 {name=C8 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 1570 0 0 {name=l143 sig_type=std_logic lab=t1p5}
 C {lab_pin.sym} 1820 1630 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1840 1540 0 0 0.2 0.2 {}
+T {kick per gate close to floating q1} 1840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C9 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l145 sig_type=std_logic lab=t1p7}
 C {lab_pin.sym} 0 1830 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 20 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=C10 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {kick per gate close to floating q1} 20 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=C10 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1770 0 0 {name=l147 sig_type=std_logic lab=t2m7}
 C {lab_pin.sym} 260 1830 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 280 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=C11 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {minimum, kick per gate close to x2} 280 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=C11 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 0 {name=l149 sig_type=std_logic lab=t2m5}
 C {lab_pin.sym} 520 1830 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 540 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=C12 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {minimum, kick per gate close to x2} 540 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=C12 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1770 0 0 {name=l151 sig_type=std_logic lab=t2m3}
 C {lab_pin.sym} 780 1830 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 800 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 1800 0 0 {name=C13 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {minimum, kick per gate close to x2} 800 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 1800 0 0 {name=C13 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1770 0 0 {name=l153 sig_type=std_logic lab=t2m1}
 C {lab_pin.sym} 1040 1830 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1060 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=C14 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {minimum, kick per gate close to x2} 1060 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 1800 0 0 {name=C14 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1770 0 0 {name=l155 sig_type=std_logic lab=t2p1}
 C {lab_pin.sym} 1300 1830 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1320 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 1800 0 0 {name=C15 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {minimum, kick per gate close to x2} 1320 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1800 0 0 {name=C15 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1770 0 0 {name=l157 sig_type=std_logic lab=t2p3}
 C {lab_pin.sym} 1560 1830 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1580 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1820 1800 0 0 {name=C16 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {minimum, kick per gate close to x2} 1580 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 1800 0 0 {name=C16 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 0 {name=l159 sig_type=std_logic lab=t2p5}
 C {lab_pin.sym} 1820 1830 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 1840 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=C17 model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+T {minimum, kick per gate close to x2} 1840 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2000 0 0 {name=C17 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l161 sig_type=std_logic lab=t2p7}
 C {lab_pin.sym} 0 2030 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {tap decoupling, comparator kickback} 20 1940 0 0 0.2 0.2 {}
+T {minimum, kick per gate close to x2} 20 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 260 2000 0 0 {name=C20 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 260 1970 0 0 {name=l163 sig_type=std_logic lab=vrefp}
 C {lab_pin.sym} 260 2030 0 0 {name=l164 sig_type=std_logic lab=vss}
