@@ -1,26 +1,26 @@
 * whole-modulator bench: sources through their impedances, the modulator, output loads
 * nrst, settle and window clocks must match benches/modulator.py
-* The run starts from zero with uic and a 100 ns supply ramp: an .op of the whole
-* modulator does not converge, and a ramp also exercises the bias start-up.
+* The run starts from zero with uic and the supply switched on in 0.1 ns: an .op of the
+* whole modulator does not converge, and a slow ramp stalls the time step while the logic
+* passes its threshold (doc/failures.md).
 
 * supply and references, 10 ohm and 1 nH each
-vsup vdd 0 pwl(0 0 100n {vdd})
-vrp vrp_src 0 pwl(0 0 100n 0.8)
+vsup vdd 0 pwl(0 0 0.1n {vdd})
+vrp vrp_src 0 pwl(0 0 0.1n 0.8)
 rrp vrp_src vrp_mid 10
 lrp vrp_mid vrefp 1n
-vrn vrn_src 0 pwl(0 0 100n 0.4)
+vrn vrn_src 0 pwl(0 0 0.1n 0.4)
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
 
 * input, 100 ohm per side, dcin in full-scale units (0.4 V differential)
-vip vip_src 0 pwl(0 0 100n {0.6 + 0.2*dcin})
+vip vip_src 0 pwl(0 0 0.1n {0.6 + 0.2*dcin})
 rip vip_src vinp 100
-vin vin_src 0 pwl(0 0 100n {0.6 - 0.2*dcin})
+vin vin_src 0 pwl(0 0 0.1n {0.6 - 0.2*dcin})
 rin vin_src vinn 100
 
-* clock 10 MHz through 50 ohm, rising at multiples of 100 ns from 200 ns, after the supply
-* ramp, so that swboot holds its well low while the supply comes up; reset released mid-phase
-* of clock 8
+* clock 10 MHz through 50 ohm, rising at multiples of 100 ns from 200 ns; reset released
+* mid-phase of clock 8
 vclk clk_src 0 pulse(0 {vdd} 200n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 {vdd} 825n {vdd} 825.2n 0)

@@ -11,8 +11,8 @@ import measure
 import modulator
 
 ROOT = pathlib.Path.cwd()
-# Gear with a gmin of 1e-9 S: the supply ramp stalled the time step near 0.47 V with
-# trapezoidal integration, with smaller gmin or with reltol 2e-3 (doc/failures.md).
+# Gear with a gmin of 1e-9 S: trapezoidal integration and smaller gmin stalled the time step
+# in swboot's isolated-well diode (doc/failures.md).
 OPTIONS = "method=gear trtol=12 chgtol=1e-13 gmin=1e-9"
 LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
           "spice/smash_top.spice"]

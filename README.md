@@ -12,7 +12,7 @@ whole output, its error shaped to second order, so no digital cancellation filte
 the first DAC must match.
 
     VINP/VINN -[swboot]-+ 8 x 600 fF units per side (input and DAC1)
-    VREFP/VREFN -[dacsel, p2d]-+-> int1: ota1 + Ci1 4.8 pF --x1--+--> C_x 1.2 pF --+--> q1 --> quant1: 8 x cmp --> d1[7:0]
+    VREFP/VREFN -[dacsel, p2d]-+-> int1: ota1 + Ci1 4.8 pF --x1--+--> C_x 2.4 pF --+--> q1 --> quant1: 8 x cmp --> d1[7:0]
                                                                   |                 |      thresholds 0.75 (2k-9)/8 FS
                                                                   |     d2 --> C_v (8 units, C_x/4)
                                                                   +--> int2: 8 x 188 fF units sample x1, subtract V1

@@ -39,8 +39,8 @@ figures below are the typical corner's, from the `clkgen_timing` bench.
 | Event | Typical time |
 |---|---|
 | p2 opens | 0.5 ns after the rising edge |
+| l2 rises, stage-2 comparators decide on the settled x2, C_v driven | 1.3 ns |
 | p1 and p1d close; input sampled, C_x on x1, stage 2 samples x1 | 2.1 ns |
-| l2 rises, stage-2 comparators decide, C_v driven | 2.3 ns |
 | l1 rises, stage-1 comparators decide | 0.3 ns after the falling edge |
 | p1 opens, then p1d | 1.2 ns after the falling edge |
 | p2 and p2d close; DAC1, the stage-2 copy and both integrators settle | 3.1 ns after the falling edge |
@@ -53,7 +53,7 @@ figures below are the typical corner's, from the `clkgen_timing` bench.
 | bias | schematic | constant-gm core on rppd with start-up; reference currents for both OTAs; vicm = vdd/4 |
 | swboot | schematic | bootstrap for one input side, eight sampling NMOS in an isolated p-well |
 | swn, swp, swtg | schematic | NMOS, PMOS and transmission-gate unit switches |
-| cmp | schematic | StrongARM with two input pairs and a set-reset latch |
+| cmp | schematic | StrongARM with two input pairs and a NAND set-reset latch, 20 transistors |
 | ladder | schematic | 64 rppd segments from vrefn to vrefp, decoupled taps |
 | inv, nor2, clkgen | schematic | gates and the non-overlapping clock generator with delayed phases and strobes |
 | dacsel | SPICE | reference select of one DAC bit, driven by the comparator latch |
@@ -62,7 +62,9 @@ figures below are the typical corner's, from the `clkgen_timing` bench.
 | smash_top | SPICE | the whole modulator |
 
 Stage 1 uses eight 20 x 20 um cap_cmim units per side (603 fF) for both the input and DAC1, with
-the same eight units as Ci1, so a1 = 1 by ratio. Stage 2 holds x2 at half scale: its eight units
+the same eight units as Ci1, so a1 = 1 by ratio. C_x is 32 units of 7 x 7 um (2.4 pF) per side
+and C_v eight more, so c = 1/4 by ratio, and the comparator gates and wiring bring q1's
+attenuation to 0.75. Stage 2 holds x2 at half scale: its eight units
 of 188 fF against Ci2 of 0.5 pF give g/2 = 3. The stage-2 DAC copy and C_v take their reference
 from the same data-driven select (`dacsel`) through a transmission gate on the phase. The select
 pair only moves while that gate is open in the other phase, so the unit never sees the select

@@ -22,13 +22,15 @@ between p2 opening and p1 closing (1.3 ns at tt), where x2 is still settled, and
 `clkgen_l2_window` row holds that at every corner.
 
 **The time step stalled while the supply came up.** Whole-modulator runs died with "timestep
-too small" as the supply ramp passed about 0.47 V, where the logic and the latches start to
-switch. ngspice named swboot's isolated-well diode or the reference node behind the bench's
-1 nH, and the failure followed the tolerances rather than a block: it came with trapezoidal
-integration, with Gear at reltol 2e-3, and with gmin below 1e-9, at every DC input tried. Gear at
-the default reltol with a gmin of 1e-9 S (1 nA at 1 V, under 20 uV on any integrating node in a
-phase) ran every case that had failed. trtol 12 and chgtol 1e-13 keep the run to about 10 s a
-clock at tt.
+too small" while a 100 ns supply ramp passed about 0.45 to 0.6 V, where the logic, the latches
+and the switches all start to conduct together. ngspice named swboot's isolated-well diode or the
+reference node behind the bench's 1 nH, and the failure moved with the DC input, the corner and
+the tolerances: trapezoidal integration, Gear at reltol 2e-3 or 1e-4, gmin up to 1e-9 and a
+slower ramp all failed some case, and removing the isolated well did not help. Four of the eight
+CI runs of mod_dc died there. The bench now switches the supply, references and input on in
+0.1 ns, which ran all four failing cases through; Gear with a gmin of 1e-9 S (1 nA at 1 V, under
+20 uV on any integrating node in a phase) also cured one stall at 3.2 us in operation. trtol 12
+and chgtol 1e-13 keep the run to about 10 s a clock at tt.
 
 ## Comparator and quantizers
 
