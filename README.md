@@ -24,8 +24,46 @@ budgets are described in [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every figure below is from the transistor schematic (no layout is drawn yet), simulated with
-ngspice 45 and the kit's models through `signoff sim`. RESULTS_TABLE
+Every figure below comes from one sign-off run, `signoff run signoff/sagebrush.toml` of commit
+51e7c0c in a clean clone on 2026-12-20 (8 cores), on the transistor schematics (no layout is drawn
+yet). "Worst" is the worst value over the corners tt, ss_hot, ss_cold and ff_cold unless a corner
+is named. Rows not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| DC mean error at -0.5 and +0.5 FS, typical (dc_typical) | 1 %FS | 0.195 %FS | tt | met, schematic |
+| DC mean error, every corner (dc_corners) | 1 %FS | 0.195 %FS at tt and ss_cold, 0 at ss_hot | ff_cold has no figure | open: both ff_cold runs stall |
+| Power from the supply and both references | 2.6 mW | 1.23 mW at +0.5 FS | tt | open: the -0.5 FS run reads 5e15 mW from one bad time point |
+| int1 settling to 0.1% of a full-scale step | 40 ns | 45.2 ns | ss_cold (27.1 at tt) | open |
+| OTA1 DC gain | 60 dB | 69.8 dB | ss_hot | met, schematic |
+| OTA1 loop phase margin (worse of p1 and p2) | 55 deg | 75.6 deg | ss_cold | met, schematic |
+| OTA1 CMFB phase margin | 45 deg | 89.5 deg | tt | met, schematic |
+| OTA2 DC gain | 60 dB | 69.6 dB | ss_hot | met, schematic |
+| OTA2 loop phase margin | 55 deg | 75.8 deg | ff_cold | met, schematic |
+| OTA2 CMFB phase margin | 45 deg | 81.1 deg | tt | met, schematic |
+| Bias start-up after a 1 us supply ramp | 5 us | 1.05 us | ss_hot | met, schematic |
+| Stage-2 feedback margin before L1 | 5 ns | 42.7 ns | ss_cold | met, schematic |
+| Off-level DC point, +0.3 FS (own row) | 1 %FS | 0.078 %FS, 108 stage-2 code changes | tt | met, schematic |
+| q1 step for a stage-2 code of all ones (own row) | 0.8 to 1.2 | 0.746 | ff_cold (1.006 at tt) | open |
+| x2 step for a known x1 - V1 (own row) | 0.8 to 1.2 | 0.977 | ss_cold | met, schematic |
+| Quantizer transition points, stage 1 and 2 (own rows) | 0.25 LSB | 0.176 and 0.105 LSB | ss_cold | met, schematic |
+| q1 common mode at L1 (own row) | 10 mV | 20.9 mV | ss_cold | open |
+| Comparator offset sigma, 20 mismatch samples (own row) | 5 mV | 4.15 mV | tt | met, schematic |
+| Bootstrap device stress (own row) | 1.32 V | 1.328 V | ff_cold | open |
+| Untrimmed offset with mismatch, 3 samples (stretch) | printed | 0 %FS in 1 sample | tt | 2 of 3 samples stalled |
+| OTA gain, stretch | 70 dB | 69.8 and 69.6 dB | ss_hot | stretch, missed |
+| Model rows, logic rows | | | | not built yet |
+
+The whole CI run took 72.8 minutes of wall time (387 CPU minutes) on this machine's 8 cores. One
+whole-modulator run of 168 clocks took 33 minutes at ss_cold with eight runs in parallel, against
+the 12 CPU minutes that the plan budgets; this is listed as a miss of the plan, not a row.
+
+The plot shows the whole modulator at tt with a DC input of +0.5 FS, from the same run, made by
+`doc/plot_mod.py`. After reset x1 holds 0.5 FS and stage 1 repeats code 6; the offsets walk x2
+until stage 2 starts to move, after which stage 1 dithers between 4 and 8 around the same mean,
+as the loop equations do for an input a little off a DAC level.
+
+![whole modulator at tt, +0.5 FS](doc/mod_dc_tt.png)
 
 ## Tools
 

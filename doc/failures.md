@@ -32,6 +32,21 @@ CI runs of mod_dc died there. The bench now switches the supply, references and 
 20 uV on any integrating node in a phase) also cured one stall at 3.2 us in operation. trtol 12
 and chgtol 1e-13 keep the run to about 10 s a clock at tt.
 
+**The ff_cold runs still stall at a clock edge in operation.** In the sign-off run both ff_cold
+whole-modulator runs died with "timestep too small" in swboot's isolated-well diode, at 3.2 us
+and 5.5 us, each on a rising clock edge where the bootstrap closes. The other corners ran through.
+This is not mended yet; the ff_cold items of the modulator rows stand open with that reason.
+
+**The power of one tt run read 5e15 mW.** ngspice's average of the supply power over the
+window took in one time point whose currents had not converged; the +0.5 FS run at the same
+corner reads 1.23 mW. The figure comes straight from the raw time points, so a measure that
+rejects such a point (or charge counted over each clock) is still to be written; the power row
+stands open.
+
+**The planted reversed-stage-2 fault could not be judged.** Its target row, the q1 step in
+s2fb, misses at ff_cold without the fault, so signoff refuses to count a catch. The fault waits in
+the pending list for that row.
+
 ## Comparator and quantizers
 
 **The comparator repeated its last decision against 1 mV at ss_cold.** A NAND latch driven
