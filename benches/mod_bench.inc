@@ -4,6 +4,10 @@
 * whole modulator does not converge, and a slow ramp stalls the time step while the logic
 * passes its threshold (doc/failures.md).
 
+* Gear with a gmin of 1e-9 S: trapezoidal integration and smaller gmin stalled the time step
+* in swboot's isolated-well diode (doc/failures.md).
+.options method=gear trtol=12 chgtol=1e-13 gmin=1e-9
+
 * supply and references, 10 ohm and 1 nH each
 vsup vdd 0 pwl(0 0 0.1n {vdd})
 vrp vrp_src 0 pwl(0 0 0.1n 0.8)

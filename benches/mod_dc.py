@@ -11,9 +11,6 @@ import measure
 import modulator
 
 ROOT = pathlib.Path.cwd()
-# Gear with a gmin of 1e-9 S: trapezoidal integration and smaller gmin stalled the time step
-# in swboot's isolated-well diode (doc/failures.md).
-OPTIONS = "method=gear trtol=12 chgtol=1e-13 gmin=1e-9"
 LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
           "spice/smash_top.spice"]
 
@@ -35,8 +32,7 @@ def main():
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     deck += [f".include {ROOT / level}" for level in LEVELS]
-    deck += [f".param dcin={dcin}", f".options {OPTIONS}",
-             f".include {ROOT / 'benches/mod_bench.inc'}", ".end"]
+    deck += [f".param dcin={dcin}", f".include {ROOT / 'benches/mod_bench.inc'}", ".end"]
     (run_dir / "mod.sp").write_text("\n".join(deck) + "\n")
     spiceinit(run_dir)
 

@@ -6,6 +6,5 @@
 .include spice/quant2.spice
 .include spice/smash_top.spice
 .param dcin=0
-.options method=gear trtol=12 chgtol=1e-13 gmin=1e-9
 .include benches/mod_bench.inc
 .end
