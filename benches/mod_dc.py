@@ -11,7 +11,7 @@ import measure
 import modulator
 
 ROOT = pathlib.Path.cwd()
-LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
+LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice", "spice/stage2.spice",
           "spice/smash_top.spice"]
 
 

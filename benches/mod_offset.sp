@@ -4,6 +4,7 @@
 .include spice/int2.spice
 .include spice/quant1.spice
 .include spice/quant2.spice
+.include spice/stage2.spice
 .include spice/smash_top.spice
 .param dcin=0
 .include benches/mod_bench.inc
