@@ -11,11 +11,16 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff mod-dc clean
+.PHONY: all netlist test signoff mod-dc crossings clean
 
-all: netlist
+all: netlist build/int1/int1.spice
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/int1/int1.spice
+
+# the first integrator with every leaf cell it uses, for its own configuration
+build/int1/int1.spice: spice/int1.spice $(NETLISTS)
+	@mkdir -p build/int1
+	cat $(NETLISTS) spice/int1.spice > $@
 
 # One xschem run a cell. xschem exits 0 on most errors, so an empty or
 # missing subcircuit fails the rule instead.
@@ -35,6 +40,22 @@ signoff: netlist
 DCIN ?= 0.5
 mod-dc: netlist
 	signoff sim signoff/sagebrush.toml mod_dc --corner tt --at dcin=$(DCIN)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# one bench a job, its corners in turn, so that no two runs share a run folder
+CROSS_BENCHES := ota1_ac ota2_ac int1_settle bias_startup s2fb cmp_offset quant1_tp quant2_tp \
+                 clkgen_timing swboot_stress
+CROSS_CORNERS := ff_hot_low ss_cold_bcs ff_cold_wcs
+
+crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
+	python3 doc/crossings_table.py build/crossings doc/crossings.md
+
+build/crossings/%.done: netlist
+	@mkdir -p build/crossings
+	for corner in $(CROSS_CORNERS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1 || true; \
+	done
+	touch $@
 
 clean:
 	rm -rf build

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit work, by reading and by arithmetic on the loop
-equations, with no circuit simulation. Each finding below was fixed in the plan before the first
-schematic. The last column names the bench or run that now covers it; where that bench is not
+equations, with no circuit simulation. Each finding in the first table was fixed in the plan before
+the first schematic. The second table holds what the review of the first transistor cut found
+(short block runs at the corner that matters, and a second reading of the plan), fixed in the
+second cut. The last column names the bench or run that now covers it; where that bench is not
 built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -92,3 +94,139 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        constantly. A bubble correction unlike the ones count adds an unshaped error.
      - Flag after 8 saturated stage-2 codes in a row; the code is the ones count of T1.
      - ``logic_tb`` vectors, not built yet (pending). The benches count ones already.
+
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR-13
+     - critical
+     - At ff_cold the stage-2 strobe pulls x2 down 120 mV in common mode and 70 mV differentially,
+       because the bare input pairs draw about 390 fF while they evaluate. The top comparator then
+       misses a 1.5 FS input (q1 step 0.746 of ideal).
+     - An input isolation stage in every comparator, so the strobe moves its driving node by
+       under 5 mV.
+     - COVER_DR13
+   * - DR-14
+     - critical
+     - q1's common mode at the stage-1 strobe sits 29 to 49 mV above the taps' with the real clock
+       generator. The comparator reset lands on the floating q1, the NMOS park switch is 41 kOhm at
+       ss_cold, and vcm swings 60 mV each clock.
+     - Comparator reset finished before q1 is released, transmission-gate park switches, a stiff
+       vcm.
+     - COVER_DR14
+   * - DR-15
+     - major
+     - int1 settles in 45.2 ns at ss_cold. The bias falls to 62% of its typical current, the tail
+       current overruns a fold-node sink of 148 uA, and the cascode turns off while x1 slews.
+     - Bias currents that hold the settling at ss_cold, and every OTA sink at least its tail
+       current.
+     - COVER_DR15
+   * - DR-16
+     - major
+     - x2p and x2n swapped between int2 and quant2 in the top level pass every short row, because
+       the short benches wired their own copies of stage 2.
+     - One ``stage2`` subcircuit used by the top level and the short benches, every clock of the
+       +0.3 FS run held to the loop equations, and the swap planted as a fault.
+     - COVER_DR16
+   * - DR-17
+     - major
+     - The input common mode was not stated. OTA1's input settles at 0.30 + 0.60 - Vicm V, so a
+       0.40 V source leaves 0.58 V for the input pair's Vgs and the tail at 1.08 V.
+     - Input common mode 0.6 V +/- 50 mV in the port table; the input benches run at both ends.
+     - COVER_DR17
+   * - DR-18
+     - major
+     - Both ff_cold whole-modulator runs stall with "timestep too small" in the isolated-well
+       diode, whose series resistors leave an internal node without capacitance.
+     - A cure on the simulation side that keeps the circuit, checked on every corner and input.
+     - COVER_DR18
+   * - DR-19
+     - major
+     - A whole-modulator run cost 19 CPU minutes at ss_cold, and twelve of them made CI 62 to
+       73 minutes on 8 cores.
+     - 8 reset, at most 16 settling and 128 window clocks, KLU, 15 CPU minutes a run.
+     - COVER_DR19
+   * - DR-20
+     - major
+     - Benches stood in for neighbours: x1 and x2 from ideal sources, grounded capacitors as the
+       integrator's load, ideal DAC codes and tt-timed phases. Each hid a case above.
+     - Real previous and next stages in every bench, phases from ``clkgen``.
+     - COVER_DR20
+   * - DR-21
+     - major
+     - Four mutations of the measurement code passed all tests, and ``bias_startup`` passed with
+       the OTA1 reference at 0.007 uA.
+     - Known-answer tests of every post script on synthetic tables, and rows on the bias currents.
+     - COVER_DR21
+   * - DR-22
+     - minor
+     - The supply power was an average over raw time points and read 5e15 mW in one run.
+     - Charge counted over each clock, with impossible clocks refused.
+     - COVER_DR22
+   * - DR-23
+     - minor
+     - The latches drove the DAC select directly, and a slow edge shorted vrefp to vrefn for up
+       to 1.2 mA.
+     - A buffer after each latch.
+     - COVER_DR23
+   * - DR-24
+     - minor
+     - In reset the OTAs tied their outputs to vcm, which sagged to 0.52 V and was still 0.58 V
+       six clocks after release.
+     - A reset that does not load vcm.
+     - COVER_DR24
+   * - DR-25
+     - major
+     - A preamplifier with its input at 0.6 V leaves 0.36 V of Vsg for a PMOS pair at 1.08 V.
+     - A sampled input with one pair, which leaves q1 before L1 and returns only while q1 is
+       parked.
+     - COVER_DR25
+   * - DR-26
+     - major
+     - Each input pin spans 0.35 to 0.85 V at full scale, so the boosted gate reaches about 2.0 to
+       2.17 V at 1.32 V, and at 0.55 V of input common mode OTA1's gates sit at 0.35 V.
+     - The port table states 0.35 to 0.85 V, ``swboot_stress`` covers that range, and OTA1's tail
+       holds with its gates at 0.35 V.
+     - COVER_DR26
+   * - DR-27
+     - major
+     - The window still opened 32 clocks after RST (168 clocks, 15.4 CPU minutes even at the
+       first cut's cost per clock).
+     - The window opens at most 16 clocks after RST, and the cost per clock is measured.
+     - COVER_DR27
+   * - DR-28
+     - minor
+     - Twelve 15-minute runs fill 180 of the 240 CPU minutes.
+     - CI aims at 30 minutes; 40 minutes and 240 CPU minutes remain the limit.
+     - COVER_DR28
+   * - DR-29
+     - major
+     - From reset the ideal loop sits still at +/-0.5 FS, and at +0.3 FS its period-5 cycle passes
+       within 5 and 11 mV of a threshold, so a clock-by-clock code comparison can fail a sound
+       circuit.
+     - Hold the measured x1 and x2 steps to the equations, and T2 to Q9(x2) only where x2 is more
+       than a quarter LSB from a threshold.
+     - COVER_DR29
+   * - R2-1
+     - major
+     - With x2p and x2n swapped between int2 and quant2, V2 sticks at a rail and stage 1 runs as
+       a first-order loop. Its mean stays within 0.2% FS at +0.3 and +/-0.5 FS, so the DC rows
+       pass while the real converter gives about 45 dB.
+     - The same as DR-16: every clock of the +0.3 FS run is held to the loop equations.
+     - COVER_R21
+   * - R2-2
+     - major
+     - The input common mode sets OTA1's input common mode (0.30 + 0.60 - Vicm V), so a user's
+       half-supply input (0.54 V at 1.08 V) starves the PMOS pair's tail.
+     - The same as DR-17.
+     - COVER_R22

@@ -21,7 +21,7 @@ rows are still open (see the README's results and `signoff/pending`).
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| vinp, vinn | input | analog input, 0.6 V common mode, 0.4 V peak differential full scale |
+| vinp, vinn | input | analog input, 0.4 V peak differential full scale, common mode 0.6 V +/- 50 mV, each pin within 0.35 to 0.85 V |
 | vrefp, vrefn | input | 0.8 V and 0.4 V references; about 15 uA flows through the ladder between them |
 | clk | input | 10 MHz, 50% duty cycle, vdd levels |
 | rst | input | active high; holds both integrators with differential shorts and precharges the CMFB |
