@@ -13,26 +13,77 @@ import measure
 RESET_CLOCK = 10          # nrst of benches/int1_settle.sp
 STEP_CLOCK = RESET_CLOCK + 6
 FULL_SCALE_V = 0.4
+TOLERANCE_V = 1e-3 * FULL_SCALE_V
+MIDPOINT_V = 0.6          # halfway between the bench's 0.8 V and 0.4 V references
+CODE_BITS = [f"v(d1_{k})" for k in range(8)]
 
-table = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "settle.txt"))
-time = table["time"]
-vdd = float(np.median(table["v(vdd)"]))
-x1 = table["v(x1p)"] - table["v(x1n)"]
-p2 = table["v(p2)"]
+# the final value is read this long before p2 opens, clear of the opening edge
+OPEN_MARGIN_S = 0.2e-9
 
-# p2 of the step clock, closing and opening edges
-step_start = STEP_CLOCK * measure.PERIOD_NS * 1e-9
-p2_close = measure.first_crossing(time, p2, vdd / 2, step_start + 50e-9, rising=True)
-p2_open = measure.first_crossing(time, p2, vdd / 2, p2_close + 10e-9, rising=False)
-settle = measure.settle_time(time, x1, p2_close, p2_open - 0.2e-9, 1e-3 * FULL_SCALE_V)
-step = float(measure.sample(time, x1, [p2_open - 0.2e-9])[0] - measure.sample(time, x1, [p2_close])[0])
 
-# amplifier input common mode in the first p2 after reset
-first_close = measure.first_crossing(time, p2, vdd / 2, RESET_CLOCK * measure.PERIOD_NS * 1e-9 + 30e-9, rising=True)
-first_open = measure.first_crossing(time, p2, vdd / 2, first_close + 10e-9, rising=False)
-middle = [0.5 * (first_close + first_open)]
-input_cm = 0.5 * (measure.sample(time, table["v(xint.inp)"], middle) + measure.sample(time, table["v(xint.inn)"], middle))
+def p2_phase(time, p2, vdd, clock):
+    """Closing and opening instants of the p2 phase that starts in the second half of a clock."""
+    clock_start = clock * measure.PERIOD_NS * 1e-9
+    close = measure.first_crossing(time, p2, vdd / 2, clock_start + 30e-9, rising=True)
+    opening = measure.first_crossing(time, p2, vdd / 2, close + 10e-9, rising=False)
+    return close, opening
 
-print(measure.figure_line("settle_ns", settle * 1e9))
-print(measure.figure_line("step_fs", step / FULL_SCALE_V))
-print(measure.figure_line("vicm_first_p2_v", float(input_cm[0])))
+
+def clock_mean(time, values, clock):
+    """Mean of a trace over one whole clock period."""
+    start = clock * measure.PERIOD_NS * 1e-9
+    end = start + measure.PERIOD_NS * 1e-9
+    return measure.mean_power(time, [values], start, end)
+
+
+def figures(table, reset_clock=RESET_CLOCK, step_clock=None):
+    """Figures of one run, from a table with the columns that the bench writes."""
+    if step_clock is None:
+        step_clock = reset_clock + 6
+    time = table["time"]
+    vdd = float(np.median(table["v(vdd)"]))
+    x1 = table["v(x1p)"] - table["v(x1n)"]
+    x1_cm = 0.5 * (table["v(x1p)"] + table["v(x1n)"])
+    p2 = table["v(p2)"]
+    vcm = table["v(vcm)"]
+    bits = [table[name] for name in CODE_BITS]
+
+    # the step: from p2 closing to just before it opens
+    close, opening = p2_phase(time, p2, vdd, step_clock)
+    end = opening - OPEN_MARGIN_S
+    settle = measure.settle_time(time, x1, close, end, TOLERANCE_V)
+    before, after = measure.sample(time, x1, [close, end])
+
+    # the stage-1 code that DAC1 applied, before and in the step clock
+    _, previous_open = p2_phase(time, p2, vdd, step_clock - 1)
+    counts = measure.thermometer_counts(time, bits, [previous_open - 1e-9, end], vdd)
+    if list(counts) != [4, 8]:
+        raise ValueError(f"stage-1 code {counts[0]} then {counts[1]}, expected 4 then 8")
+
+    # amplifier input common mode in the first p2 after reset
+    first_close, first_open = p2_phase(time, p2, vdd, reset_clock)
+    middle = 0.5 * (first_close + first_open)
+    input_cm = 0.5 * (measure.sample(time, table["v(xint.inp)"], [middle])[0]
+                      + measure.sample(time, table["v(xint.inn)"], [middle])[0])
+
+    # vcm in the last reset clock, and x1's common mode at the end of the first p2 after it
+    vcm_reset = clock_mean(time, vcm, reset_clock - 1)
+    x1_cm_release = measure.sample(time, x1_cm - vcm, [first_open - OPEN_MARGIN_S])[0]
+
+    return {
+        "settle_ns": settle * 1e9,
+        "step_fs": (after - before) / FULL_SCALE_V,
+        "vicm_first_p2_v": input_cm,
+        "vcm_reset_mv": (vcm_reset - MIDPOINT_V) * 1e3,
+        "x1cm_release_mv": x1_cm_release * 1e3,
+    }
+
+
+def main(directory):
+    table = measure.read_table(os.path.join(directory, "settle.txt"))
+    for name, value in figures(table).items():
+        print(measure.figure_line(name, float(value)))
+
+
+if __name__ == "__main__":
+    main(os.environ["SIGNOFF_DIR"])

@@ -1,9 +1,14 @@
 * int1_settle: stage-1 integrator, full-scale DAC step with zero input, six clocks after reset
 .include spice/int1.spice
 .include spice/dacsel.spice
+.include spice/quant1.spice
+.include spice/quant2.spice
+.include spice/int2.spice
+.include spice/stage2.spice
 .param nrst=10
 * tran stops two clocks after the step; keep it in step with nrst
 .param nstep={nrst + 6}
+.param vicm_in=0.6
 .options method=gear gmin=1e-9
 
 * supply, references and input through their source impedances; the run starts from zero
@@ -15,9 +20,9 @@ lrp vrp_mid vrefp 1n
 vrn vrn_src 0 pwl(0 0 100n 0.4)
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
-vip vip_src 0 pwl(0 0 100n 0.6)
+vip vip_src 0 pwl(0 0 100n {vicm_in})
 rip vip_src vinp 100
-vin vin_src 0 pwl(0 0 100n 0.6)
+vin vin_src 0 pwl(0 0 100n {vicm_in})
 rin vin_src vinn 100
 
 * clock and reset
@@ -27,59 +32,63 @@ vrst rst_src 0 pwl(0 {vdd} {nrst*100n + 25n} {vdd} {nrst*100n + 25.2n} 0)
 rrst rst_src rst 50
 xinv rst rstb vdd 0 inv
 
-* stage-1 code: mid scale (four ones), all ones in clock nstep; it changes at 50.5 ns like the latch
-vlo lo_src 0 pwl(0 0 100n {vdd})
-vst st_src 0 pwl(0 0 {nstep*100n + 50.5n} 0 {nstep*100n + 50.7n} {vdd})
-vsb sb_src 0 pwl(0 {vdd} {nstep*100n + 50.5n} {vdd} {nstep*100n + 50.7n} 0)
-vgnd gnd_src 0 0
-rd0 lo_src d1_0 50
-rd1 lo_src d1_1 50
-rd2 lo_src d1_2 50
-rd3 lo_src d1_3 50
-rd4 st_src d1_4 50
-rd5 st_src d1_5 50
-rd6 st_src d1_6 50
-rd7 st_src d1_7 50
-rb0 gnd_src d1b_0 50
-rb1 gnd_src d1b_1 50
-rb2 gnd_src d1b_2 50
-rb3 gnd_src d1b_3 50
-rb4 sb_src d1b_4 50
-rb5 sb_src d1b_5 50
-rb6 sb_src d1b_6 50
-rb7 sb_src d1b_7 50
+* stage-1 code from eight comparators strobed by l1, as the latch delivers it
+* Their references come from the bench, so that their strobe kicks stay off vcm.
+* Bits 0 to 3 always see +100 mV. Bits 4 to 7 see -100 mV until 10 ns into the step clock and
+* +100 mV after it, so the code steps from four ones to eight at the l1 of that clock.
+vhi hi_src 0 pwl(0 0 100n 0.65)
+vlo lo_src 0 pwl(0 0 100n 0.55)
+vsp sp_src 0 pwl(0 0 100n 0.55 {nstep*100n + 10n} 0.55 {nstep*100n + 10.2n} 0.65)
+vsn sn_src 0 pwl(0 0 100n 0.65 {nstep*100n + 10n} 0.65 {nstep*100n + 10.2n} 0.55)
+vrb rb_src 0 pwl(0 0 100n 0.6)
+rhi hi_src chi 100
+rrb rb_src cref 100
+rlo lo_src clo 100
+rsp sp_src csp 100
+rsn sn_src csn 100
+xcb0 chi clo cref cref l1 d1_0 d1b_0 vdd 0 cmp
+xcb1 chi clo cref cref l1 d1_1 d1b_1 vdd 0 cmp
+xcb2 chi clo cref cref l1 d1_2 d1b_2 vdd 0 cmp
+xcb3 chi clo cref cref l1 d1_3 d1b_3 vdd 0 cmp
+xcb4 csp csn cref cref l1 d1_4 d1b_4 vdd 0 cmp
+xcb5 csp csn cref cref l1 d1_5 d1b_5 vdd 0 cmp
+xcb6 csp csn cref cref l1 d1_6 d1b_6 vdd 0 cmp
+xcb7 csp csn cref cref l1 d1_7 d1b_7 vdd 0 cmp
 
 * blocks around the integrator
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 vdd 0 clkgen
 xbias ib1 ib2 vicm vdd 0 bias
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
 + t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 0 ladder
-vib2 vdd ib2 0
 xsel d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1b_0 d1b_1 d1b_2 d1b_3 d1b_4 d1b_5 d1b_6 d1b_7
 + rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7 vrefp vrefn vdd 0 dacsel
 xint vinp vinn vicm vcm x1p x1n rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib1 vdd 0 int1
 
-* next stage: C_x and the stage-2 sampling units take x1 in p1 and sit at vcm in p2
-xsxp x1p xlp p1 p1b vdd 0 swtg
-xsxn x1n xln p1 p1b vdd 0 swtg
-xrxp xlp vcm p2d p2db vdd 0 swtg
-xrxn xln vcm p2d p2db vdd 0 swtg
-cxp xlp vcm 2.4p
-cxn xln vcm 2.4p
-xs2p x1p x2lp p1d p1db vdd 0 swtg
-xs2n x1n x2ln p1d p1db vdd 0 swtg
-xr2p x2lp vcm p2d p2db vdd 0 swtg
-xr2n x2ln vcm p2d p2db vdd 0 swtg
-c2p x2lp vicm 1.5p
-c2n x2ln vicm 1.5p
+* next stages as in smash_top: the stage-1 quantizer (C_x, C_v, comparators) and stage 2
+* The quantizer's own code (dq) is left unconnected, so the loop stays open.
+xq1 q1p q1n x1p x1n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
++ dq_0 dq_1 dq_2 dq_3 dq_4 dq_5 dq_6 dq_7 dqb_0 dqb_1 dqb_2 dqb_3 dqb_4 dqb_5 dqb_6 dqb_7
++ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 vdd 0 quant1
+xs2 x1p x1n vicm vcm x2p x2n rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7
++ d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
++ t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7
++ p1 p1b p1d p1db p2 p2b p2d p2db l2 rst rstb ib2 vdd 0 stage2
+
+* wire loads of the shared nets, as in smash_top
+xwrp vrefp 0 cparasitic c=50f
+xwrn vrefn 0 cparasitic c=50f
+xwcm vcm 0 cparasitic c=50f
+xwic vicm 0 cparasitic c=30f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(p2) v(xint.inp) v(xint.inn) v(vdd)
+save v(x1p) v(x1n) v(p2) v(xint.inp) v(xint.inn) v(vdd) v(vcm)
+save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 tran 0.1n 1.8u 0 1n uic
+rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata settle.txt v(x1p) v(x1n) v(p2) v(xint.inp) v(xint.inn) v(vdd)
+wrdata settle.txt v(x1p) v(x1n) v(p2) v(xint.inp) v(xint.inn) v(vdd) v(vcm) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 .endc
 .end

@@ -1,6 +1,6 @@
 * ota1_ac: stage-1 OTA in its integrator, loop gains around the clock-settled operating point
 
-.param csamp_l=160e-6 cload_w=51e-6 cwire=50f
+.param csamp_l=160e-6 cload_w=51e-6 cwire=50f vicm_in=0.6
 vsup vdd 0 {vdd}
 
 * bias, one generator each for the OTA under test and its input replica
@@ -27,10 +27,21 @@ rp2b p2bs p2b 50
 rrst rsts rst 50
 rrstb rstbs rstb 50
 
-* zero input: bottom plates held at the midpoint through 100 ohm
-vbot bots 0 0.6
-rbotp bots botp 100
-rbotn bots botn 100
+* zero input at a common mode of vicm_in: the bottom plates take the input through 100 ohm in p1
+* and the references' midpoint through 10 ohm in p2, so the OTA gates settle at 0.9 V - vicm_in
+vbin bins 0 {vicm_in}
+rbinp bins binp 100
+rbinn bins binn 100
+vbref brefs 0 0.6
+rbref brefs bref 10
+xb1pn botp p1 binp 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xb1pp botp p1b binp vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xb1nn botn p1 binn 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xb1np botn p1b binn vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xb2pn botp p2 bref 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xb2pp botp p2b bref vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xb2nn botn p2 bref 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xb2np botn p2b bref vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
 
 * sampling units, 8 x 600 fF per side, top plates to vicm in p1 and to the summing node in p2
 xcsp botp tsp cap_cmim w=20e-6 l={csamp_l} m=1
@@ -67,6 +78,8 @@ xrep rgp rgn rop ron rcs rcm vcm p1 p1b p2 p2b rst rstb rb1 vdd 0 ota1
 set num_threads=1
 option method=gear
 save v(outp) v(outn) v(sp) v(sn) v(gp) v(gn) v(cms) v(cmc) v(vcm) v(vdd) i(vsup)
+save @n.xdut.xm11.nsg13_lv_pmos[ids] @n.xdut.xm14.nsg13_lv_nmos[ids] @n.xdut.xm15.nsg13_lv_nmos[ids]
+save @n.xdut.xm60.nsg13_lv_nmos[ids] @n.xdut.xm61.nsg13_lv_nmos[ids]
 
 * clocked transient settles the switched-capacitor CMFB
 tran 0.1n 2.5u 0 0.5n
@@ -82,6 +95,25 @@ let idd_ma = -idd*1000
 echo "cm_err_mv = $&cm_err_mv"
 echo "cm_drift_mv = $&cm_drift_mv"
 echo "idd_bench_ma = $&idd_ma"
+
+* each sink (CMFB part and fixed part) against the tail, at the end of p1 and of p2
+let sink_tail_ratio = 1e9
+foreach instant 2.448u 2.495u
+  let itail = 1
+  let isinkp = 0
+  let isinkn = 0
+  meas tran itail find @n.xdut.xm11.nsg13_lv_pmos[ids] at=$instant
+  meas tran isinkp find @n.xdut.xm14.nsg13_lv_nmos[ids] at=$instant
+  meas tran isinkn find @n.xdut.xm15.nsg13_lv_nmos[ids] at=$instant
+  let ifixp = 0
+  let ifixn = 0
+  meas tran ifixp find @n.xdut.xm60.nsg13_lv_nmos[ids] at=$instant
+  meas tran ifixn find @n.xdut.xm61.nsg13_lv_nmos[ids] at=$instant
+  let isinkp = isinkp + ifixp
+  let isinkn = isinkn + ifixn
+  let sink_tail_ratio = min(sink_tail_ratio, min(isinkp, isinkn) / abs(itail))
+end
+echo "sink_tail_ratio = $&sink_tail_ratio"
 
 * settled values at the end of p2 and of p1
 meas tran op2 find v(outp) at=2.495u

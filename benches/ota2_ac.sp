@@ -61,6 +61,7 @@ xrep rgp rgn rop ron rcs rcm vcm p1 p1b p2 p2b rst rstb rb2 vdd 0 ota2
 set num_threads=1
 option method=gear
 save v(outp) v(outn) v(sp) v(sn) v(gp) v(gn) v(cms) v(cmc) v(vcm) v(vdd) i(vsup)
+save @n.xdut.xm11.nsg13_lv_pmos[ids] @n.xdut.xm14.nsg13_lv_nmos[ids] @n.xdut.xm15.nsg13_lv_nmos[ids]
 
 * clocked transient settles the switched-capacitor CMFB
 tran 0.1n 2.5u 0 0.5n
@@ -76,6 +77,19 @@ let idd_ma = -idd*1000
 echo "cm_err_mv = $&cm_err_mv"
 echo "cm_drift_mv = $&cm_drift_mv"
 echo "idd_bench_ma = $&idd_ma"
+
+* each CMFB sink against the tail, at the end of p1 and of p2
+let sink_tail_ratio = 1e9
+foreach instant 2.448u 2.495u
+  let itail = 1
+  let isinkp = 0
+  let isinkn = 0
+  meas tran itail find @n.xdut.xm11.nsg13_lv_pmos[ids] at=$instant
+  meas tran isinkp find @n.xdut.xm14.nsg13_lv_nmos[ids] at=$instant
+  meas tran isinkn find @n.xdut.xm15.nsg13_lv_nmos[ids] at=$instant
+  let sink_tail_ratio = min(sink_tail_ratio, min(isinkp, isinkn) / abs(itail))
+end
+echo "sink_tail_ratio = $&sink_tail_ratio"
 
 * settled values at the end of p2 and of p1
 meas tran op2 find v(outp) at=2.495u

@@ -12,8 +12,8 @@ lrn vrn1 vrefn 1n
 vtp tp0 0 0.3
 rtp tp0 tp 10
 
-* input: 0.4 V, up to 0.8 V, held, back down, through 100 ohm
-vin in0 0 pwl(0 0.4 100n 0.4 500n 0.8 700n 0.8 1000n 0.4 1100n 0.4)
+* input: 0.35 V, up to 0.85 V (both ends of the input pin range), held, back down, through 100 ohm
+vin in0 0 pwl(0 0.35 100n 0.35 500n 0.85 700n 0.85 1000n 0.35 1100n 0.35)
 rin in0 in 100
 
 * clocks through 50 ohm, 0.2 ns edges: ck is p1d, the DAC switches close on p2

@@ -48,30 +48,30 @@ C {lab_pin.sym} 2220 0 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2260 30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2260 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {tail 300 uA} 2280 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M12 l=0.75u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M12 l=0.5u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=tail}
-T {weak inversion for gm, low Vsg} 40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M13 l=0.75u w=180u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion for gm, short for a small gate load} 40 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M13 l=0.5u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 260 0 0 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 340 290 0 0 {name=l35 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 340 260 0 0 {name=l36 sig_type=std_logic lab=tail}
-T {weak inversion for gm, low Vsg} 360 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=192u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion for gm, short for a small gate load} 360 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=38.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l37 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {CMFB sink, 20 fingers of the M6 unit} 680 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=192u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB part of the sink, 4 fingers of the M6 unit} 680 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=38.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 940 260 0 0 {name=l42 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {CMFB sink, 20 fingers of the M6 unit} 1000 305 0 0 0.2 0.2 {}
+T {CMFB part of the sink, 4 fingers of the M6 unit} 1000 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M18 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l46 sig_type=std_logic lab=boostp}
@@ -108,46 +108,46 @@ C {lab_pin.sym} 300 520 0 0 {name=l66 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 340 550 0 0 {name=l67 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 340 520 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {booster load 12.5 uA} 360 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M20 l=1u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M20 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l69 sig_type=std_logic lab=up}
 C {lab_pin.sym} 620 520 0 0 {name=l70 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 660 550 0 0 {name=l71 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 660 520 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {L = 1 um, weak inversion for swing} 680 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M21 l=1u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M21 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l73 sig_type=std_logic lab=un}
 C {lab_pin.sym} 940 520 0 0 {name=l74 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 980 550 0 0 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 520 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {L = 1 um, weak inversion for swing} 1000 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M22 l=1u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M22 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 520 0 0 {name=l78 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1300 550 0 0 {name=l79 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1300 520 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {branch 100 uA, low density for swing} 1320 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=M23 l=1u w=512u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {branch 2/3 of the tail, so a slewing fold node keeps its cascode on} 1320 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=M23 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 520 0 0 {name=l82 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1620 550 0 0 {name=l83 sig_type=std_logic lab=un}
 C {lab_pin.sym} 1620 520 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {branch 100 uA, low density for swing} 1640 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 520 0 0 {name=C2 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+T {branch 2/3 of the tail, so a slewing fold node keeps its cascode on} 1640 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 520 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 490 0 0 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1920 550 0 0 {name=l86 sig_type=std_logic lab=cmsense}
-T {sense 300 fF} 1960 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 520 0 0 {name=C3 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+T {sense 200 fF, small to spare the output} 1960 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 520 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 490 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2240 550 0 0 {name=l88 sig_type=std_logic lab=cmsense}
-T {sense 300 fF} 2280 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C4 model=cap_cmim w=10.00e-6 l=10.00e-6 m=1 spiceprefix=X}
+T {sense 200 fF, small to spare the output} 2280 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C4 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l89 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 0 810 0 0 {name=l90 sig_type=std_logic lab=ag}
-T {refresh 150 fF, half of sense} 40 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 780 0 0 {name=C5 model=cap_cmim w=10.00e-6 l=10.00e-6 m=1 spiceprefix=X}
+T {refresh 100 fF, half of sense} 40 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 780 0 0 {name=C5 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 750 0 0 {name=l91 sig_type=std_logic lab=an}
 C {lab_pin.sym} 320 810 0 0 {name=l92 sig_type=std_logic lab=ag}
-T {refresh 150 fF, half of sense} 360 825 0 0 0.2 0.2 {}
+T {refresh 100 fF, half of sense} 360 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 0 {name=l93 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 620 780 0 0 {name=l94 sig_type=std_logic lab=p1}
@@ -220,14 +220,14 @@ C {lab_pin.sym} 1580 1040 0 0 {name=l138 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 1620 1070 0 0 {name=l139 sig_type=std_logic lab=ag}
 C {lab_pin.sym} 1620 1040 0 0 {name=l140 sig_type=std_logic lab=vdd}
 T {small plate switch} 1640 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1920 1040 0 0 {name=C6 model=cap_cmim w=10.00e-6 l=10.00e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1920 1040 0 0 {name=C6 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 1010 0 0 {name=l141 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1920 1070 0 0 {name=l142 sig_type=std_logic lab=bg}
-T {refresh 150 fF, half of sense} 1960 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2240 1040 0 0 {name=C7 model=cap_cmim w=10.00e-6 l=10.00e-6 m=1 spiceprefix=X}
+T {refresh 100 fF, half of sense} 1960 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 1040 0 0 {name=C7 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1010 0 0 {name=l143 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2240 1070 0 0 {name=l144 sig_type=std_logic lab=bg}
-T {refresh 150 fF, half of sense} 2280 1085 0 0 0.2 0.2 {}
+T {refresh 100 fF, half of sense} 2280 1085 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l145 sig_type=std_logic lab=bp}
 C {lab_pin.sym} -20 1300 0 0 {name=l146 sig_type=std_logic lab=p2}
@@ -300,42 +300,6 @@ C {lab_pin.sym} 940 1560 0 0 {name=l190 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 980 1590 0 0 {name=l191 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 980 1560 0 0 {name=l192 sig_type=std_logic lab=vdd}
 T {small plate switch} 1000 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1560 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 0 {name=l193 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1260 1560 0 0 {name=l194 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1300 1590 0 0 {name=l195 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1300 1560 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {reset holds the output at vcm} 1320 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M55 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 0 {name=l197 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1580 1560 0 0 {name=l198 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1620 1590 0 0 {name=l199 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1620 1560 0 0 {name=l200 sig_type=std_logic lab=vdd}
-T {reset holds the output at vcm} 1640 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1560 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1530 0 0 {name=l201 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1900 1560 0 0 {name=l202 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1940 1590 0 0 {name=l203 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1940 1560 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {reset holds the output at vcm} 1960 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1560 0 0 {name=M57 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1530 0 0 {name=l205 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2220 1560 0 0 {name=l206 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 2260 1590 0 0 {name=l207 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2260 1560 0 0 {name=l208 sig_type=std_logic lab=vdd}
-T {reset holds the output at vcm} 2280 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l209 sig_type=std_logic lab=cmsense}
-C {lab_pin.sym} -20 1820 0 0 {name=l210 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 1850 0 0 {name=l211 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1820 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {reset precharges the sense caps} 40 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1820 0 0 {name=M59 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1790 0 0 {name=l213 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 300 1820 0 0 {name=l214 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 340 1850 0 0 {name=l215 sig_type=std_logic lab=cmsense}
-C {lab_pin.sym} 340 1820 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {reset precharges the sense caps} 360 1865 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 0 {name=l217 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 640 1850 0 0 {name=l218 sig_type=std_logic lab=vss}
@@ -380,6 +344,18 @@ C {sg13g2_pr/cap_cpara.sym} 1280 2080 0 0 {name=C20 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1280 2050 0 0 {name=l237 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 1280 2110 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {estimated wire load} 1320 2125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=M60 l=1u w=230.4u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2310 0 0 {name=l239 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 620 2340 0 0 {name=l240 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 2370 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 2340 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {fixed part of the sink, 24 fingers, carries the whole tail alone} 680 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=M61 l=1u w=230.4u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2310 0 0 {name=l243 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 940 2340 0 0 {name=l244 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 2370 0 0 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2340 0 0 {name=l246 sig_type=std_logic lab=vss}
+T {fixed part of the sink, 24 fingers, carries the whole tail alone} 1000 2385 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outp}

@@ -60,18 +60,18 @@ C {lab_pin.sym} 300 260 0 0 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 340 290 0 0 {name=l35 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 340 260 0 0 {name=l36 sig_type=std_logic lab=tail}
 T {weak inversion for gm, low Vsg} 360 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=76.8u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=107.52u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l37 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {CMFB sink, 20 fingers of the M6 unit} 680 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=76.8u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB sink, 28 fingers of the M6 unit, 7/6 of the tail} 680 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=107.52u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 940 260 0 0 {name=l42 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {CMFB sink, 20 fingers of the M6 unit} 1000 305 0 0 0.2 0.2 {}
+T {CMFB sink, 28 fingers of the M6 unit, 7/6 of the tail} 1000 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M18 l=0.5u w=25.6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l46 sig_type=std_logic lab=boostp}
@@ -108,30 +108,30 @@ C {lab_pin.sym} 300 520 0 0 {name=l66 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 340 550 0 0 {name=l67 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 340 520 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {booster load 5 uA} 360 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M20 l=1u w=204.8u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M20 l=1u w=409.6u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l69 sig_type=std_logic lab=up}
 C {lab_pin.sym} 620 520 0 0 {name=l70 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 660 550 0 0 {name=l71 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 660 520 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {L = 1 um, weak inversion for swing} 680 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M21 l=1u w=204.8u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M21 l=1u w=409.6u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l73 sig_type=std_logic lab=un}
 C {lab_pin.sym} 940 520 0 0 {name=l74 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 980 550 0 0 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 980 520 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {L = 1 um, weak inversion for swing} 1000 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M22 l=1u w=204.8u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 520 0 0 {name=M22 l=1u w=409.6u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 520 0 0 {name=l78 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1300 550 0 0 {name=l79 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1300 520 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {branch 40 uA, low density for swing} 1320 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=M23 l=1u w=204.8u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {branch 2/3 of the tail, so a slewing fold node keeps its cascode on} 1320 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=M23 l=1u w=409.6u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 520 0 0 {name=l82 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1620 550 0 0 {name=l83 sig_type=std_logic lab=un}
 C {lab_pin.sym} 1620 520 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {branch 40 uA, low density for swing} 1640 565 0 0 0.2 0.2 {}
+T {branch 2/3 of the tail, so a slewing fold node keeps its cascode on} 1640 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 520 0 0 {name=C2 model=cap_cmim w=8.56e-6 l=8.56e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 490 0 0 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1920 550 0 0 {name=l86 sig_type=std_logic lab=cmsense}
@@ -300,42 +300,6 @@ C {lab_pin.sym} 940 1560 0 0 {name=l190 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 980 1590 0 0 {name=l191 sig_type=std_logic lab=bg}
 C {lab_pin.sym} 980 1560 0 0 {name=l192 sig_type=std_logic lab=vdd}
 T {small plate switch} 1000 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1560 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 0 {name=l193 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1260 1560 0 0 {name=l194 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1300 1590 0 0 {name=l195 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1300 1560 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {reset holds the output at vcm} 1320 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=M55 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 0 {name=l197 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1580 1560 0 0 {name=l198 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 1620 1590 0 0 {name=l199 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1620 1560 0 0 {name=l200 sig_type=std_logic lab=vdd}
-T {reset holds the output at vcm} 1640 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1560 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 1530 0 0 {name=l201 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1900 1560 0 0 {name=l202 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 1940 1590 0 0 {name=l203 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1940 1560 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {reset holds the output at vcm} 1960 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1560 0 0 {name=M57 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2260 1530 0 0 {name=l205 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2220 1560 0 0 {name=l206 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 2260 1590 0 0 {name=l207 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2260 1560 0 0 {name=l208 sig_type=std_logic lab=vdd}
-T {reset holds the output at vcm} 2280 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=M58 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l209 sig_type=std_logic lab=cmsense}
-C {lab_pin.sym} -20 1820 0 0 {name=l210 sig_type=std_logic lab=rst}
-C {lab_pin.sym} 20 1850 0 0 {name=l211 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1820 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {reset precharges the sense caps} 40 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1820 0 0 {name=M59 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1790 0 0 {name=l213 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 300 1820 0 0 {name=l214 sig_type=std_logic lab=rstb}
-C {lab_pin.sym} 340 1850 0 0 {name=l215 sig_type=std_logic lab=cmsense}
-C {lab_pin.sym} 340 1820 0 0 {name=l216 sig_type=std_logic lab=vdd}
-T {reset precharges the sense caps} 360 1865 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=C10 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 0 {name=l217 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 640 1850 0 0 {name=l218 sig_type=std_logic lab=vss}
