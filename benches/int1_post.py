@@ -14,7 +14,6 @@ RESET_CLOCK = 10          # nrst of benches/int1_settle.sp
 STEP_CLOCK = RESET_CLOCK + 6
 FULL_SCALE_V = 0.4
 TOLERANCE_V = 1e-3 * FULL_SCALE_V
-MIDPOINT_V = 0.6          # halfway between the bench's 0.8 V and 0.4 V references
 CODE_BITS = [f"v(d1_{k})" for k in range(8)]
 
 # the final value is read this long before p2 opens, clear of the opening edge
@@ -66,15 +65,16 @@ def figures(table, reset_clock=RESET_CLOCK, step_clock=None):
     input_cm = 0.5 * (measure.sample(time, table["v(xint.inp)"], [middle])[0]
                       + measure.sample(time, table["v(xint.inn)"], [middle])[0])
 
-    # vcm in the last reset clock, and x1's common mode at the end of the first p2 after it
-    vcm_reset = clock_mean(time, vcm, reset_clock - 1)
+    # vcm in the last reset clock against the clock before the step, and x1's common mode at the
+    # end of the first p2 after reset
+    vcm_shift = clock_mean(time, vcm, reset_clock - 1) - clock_mean(time, vcm, step_clock - 1)
     x1_cm_release = measure.sample(time, x1_cm - vcm, [first_open - OPEN_MARGIN_S])[0]
 
     return {
         "settle_ns": settle * 1e9,
         "step_fs": (after - before) / FULL_SCALE_V,
         "vicm_first_p2_v": input_cm,
-        "vcm_reset_mv": (vcm_reset - MIDPOINT_V) * 1e3,
+        "vcm_reset_shift_mv": vcm_shift * 1e3,
         "x1cm_release_mv": x1_cm_release * 1e3,
     }
 

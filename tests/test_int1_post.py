@@ -93,7 +93,7 @@ def test_input_common_mode():
 
 def test_vcm_and_output_common_mode():
     result = int1_post.figures(synthetic())
-    assert result["vcm_reset_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert result["vcm_reset_shift_mv"] == pytest.approx(-7.0, abs=1e-6)
     assert result["x1cm_release_mv"] == pytest.approx(-2.0, abs=1e-6)
 
 
@@ -140,7 +140,7 @@ def test_the_script_prints_its_figures(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"settle_ns", "step_fs", "vicm_first_p2_v", "vcm_reset_mv", "x1cm_release_mv"}
+    assert set(printed) == {"settle_ns", "step_fs", "vicm_first_p2_v", "vcm_reset_shift_mv", "x1cm_release_mv"}
     assert float(printed["settle_ns"]) == pytest.approx(one_pole_settling_ns(TAU), abs=0.1)
 
 

@@ -9,7 +9,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {unit, weak inversion, long for DIBL} 40 45 0 0 0.2 0.2 {}
+T {PTAT core unit, weak inversion, long for DIBL} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=n1}
@@ -150,6 +150,7 @@ C {lab_pin.sym} 300 780 0 0 {name=l100 sig_type=std_logic lab=su}
 C {lab_pin.sym} 340 810 0 0 {name=l101 sig_type=std_logic lab=va}
 C {lab_pin.sym} 340 780 0 0 {name=l102 sig_type=std_logic lab=vss}
 T {lifts va from zero until the core runs} 360 825 0 0 0.2 0.2 {}
+T {Each output is a PTAT share from the beta multiplier (M1 to M4, R1) plus a threshold share, the Vgs of M12 across R6 (M10 to M13). The threshold share holds up at ss_cold where the PTAT share falls to 63% of tt, so ib1 stays at 81% of tt there. M7 keeps su high until both cores run, and M9 and M17 start them} -400 -760 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=ib1}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=ib2}
 C {opin.sym} -400 80 0 0 {name=p3 lab=vicm}

@@ -9,19 +9,19 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {reference diode, 25 uA in, low density} 40 45 0 0 0.2 0.2 {}
+T {reference diode, about 33 uA in at tt, low density} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M4 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {12.5 uA to the sink replica} 360 45 0 0 0.2 0.2 {}
+T {half of ibias to the sink replica} 360 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M6 l=1u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {sink over 20, its Vds near the fold node} 680 45 0 0 0.2 0.2 {}
+T {one sink finger, its Vds near the fold node} 680 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=1e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 30 0 0 {name=l14 sig_type=std_logic lab=pcs}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 2260 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2260 30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2260 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {tail 300 uA} 2280 45 0 0 0.2 0.2 {}
+T {tail 12 x ibias, 400 uA at tt} 2280 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M12 l=0.5u w=360u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=inp}
@@ -60,18 +60,18 @@ C {lab_pin.sym} 300 260 0 0 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 340 290 0 0 {name=l35 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 340 260 0 0 {name=l36 sig_type=std_logic lab=tail}
 T {weak inversion for gm, short for a small gate load} 360 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=38.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=268.8u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l37 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {CMFB part of the sink, 4 fingers of the M6 unit} 680 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=38.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB sink, 28 fingers of the M6 unit, 7/6 of the tail} 680 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=268.8u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 940 260 0 0 {name=l42 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {CMFB part of the sink, 4 fingers of the M6 unit} 1000 305 0 0 0.2 0.2 {}
+T {CMFB sink, 28 fingers of the M6 unit, 7/6 of the tail} 1000 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M18 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l46 sig_type=std_logic lab=boostp}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 20 490 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 550 0 0 {name=l63 sig_type=std_logic lab=boostp}
 C {lab_pin.sym} 20 520 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {booster load 12.5 uA} 40 565 0 0 0.2 0.2 {}
+T {booster load, half of ibias} 40 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M25 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 520 0 0 {name=l66 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 340 550 0 0 {name=l67 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 340 520 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {booster load 12.5 uA} 360 565 0 0 0.2 0.2 {}
+T {booster load, half of ibias} 360 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M20 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l69 sig_type=std_logic lab=up}
 C {lab_pin.sym} 620 520 0 0 {name=l70 sig_type=std_logic lab=vbpc}
@@ -344,18 +344,7 @@ C {sg13g2_pr/cap_cpara.sym} 1280 2080 0 0 {name=C20 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1280 2050 0 0 {name=l237 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 1280 2110 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {estimated wire load} 1320 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=M60 l=1u w=230.4u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 2310 0 0 {name=l239 sig_type=std_logic lab=fp}
-C {lab_pin.sym} 620 2340 0 0 {name=l240 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 660 2370 0 0 {name=l241 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 2340 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {fixed part of the sink, 24 fingers, carries the whole tail alone} 680 2385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=M61 l=1u w=230.4u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 2310 0 0 {name=l243 sig_type=std_logic lab=fn}
-C {lab_pin.sym} 940 2340 0 0 {name=l244 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 980 2370 0 0 {name=l245 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 980 2340 0 0 {name=l246 sig_type=std_logic lab=vss}
-T {fixed part of the sink, 24 fingers, carries the whole tail alone} 1000 2385 0 0 0.2 0.2 {}
+T {The sink carries 7/6 of the tail, so a slewing fold node keeps its cascode on. In reset only the outp-outn and inp-inn shorts act; the clocked CMFB settles the common mode, and nothing is drawn from vcm} -400 -760 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outp}

@@ -9,19 +9,19 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {reference diode, 10 uA in, low density} 40 45 0 0 0.2 0.2 {}
+T {reference diode, about 9 uA in at tt, low density} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M4 l=1u w=25.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {5 uA to the sink replica} 360 45 0 0 0.2 0.2 {}
+T {half of ibias to the sink replica} 360 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M6 l=1u w=3.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {sink over 20, its Vds near the fold node} 680 45 0 0 0.2 0.2 {}
+T {one sink finger, its Vds near the fold node} 680 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=1e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 30 0 0 {name=l14 sig_type=std_logic lab=pcs}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 2260 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2260 30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2260 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {tail 120 uA} 2280 45 0 0 0.2 0.2 {}
+T {tail 12 x ibias, 100 uA at tt} 2280 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M12 l=0.75u w=72u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l29 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=inp}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 20 490 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 550 0 0 {name=l63 sig_type=std_logic lab=boostp}
 C {lab_pin.sym} 20 520 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {booster load 5 uA} 40 565 0 0 0.2 0.2 {}
+T {booster load, half of ibias} 40 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M25 l=1u w=25.6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 520 0 0 {name=l66 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 340 550 0 0 {name=l67 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 340 520 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {booster load 5 uA} 360 565 0 0 0.2 0.2 {}
+T {booster load, half of ibias} 360 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M20 l=1u w=409.6u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l69 sig_type=std_logic lab=up}
 C {lab_pin.sym} 620 520 0 0 {name=l70 sig_type=std_logic lab=vbpc}
@@ -344,6 +344,7 @@ C {sg13g2_pr/cap_cpara.sym} 1280 2080 0 0 {name=C20 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1280 2050 0 0 {name=l237 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 1280 2110 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {estimated wire load} 1320 2125 0 0 0.2 0.2 {}
+T {In reset only the outp-outn and inp-inn shorts act; the clocked CMFB settles the common mode, and nothing is drawn from vcm} -400 -760 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outp}
