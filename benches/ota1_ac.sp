@@ -79,6 +79,7 @@ set num_threads=1
 option method=gear
 save v(outp) v(outn) v(sp) v(sn) v(gp) v(gn) v(cms) v(cmc) v(vcm) v(vdd) i(vsup)
 save @n.xdut.xm11.nsg13_lv_pmos[ids] @n.xdut.xm14.nsg13_lv_nmos[ids] @n.xdut.xm15.nsg13_lv_nmos[ids]
+save @n.xdut.xm60.nsg13_lv_nmos[ids] @n.xdut.xm61.nsg13_lv_nmos[ids]
 
 * clocked transient settles the switched-capacitor CMFB
 tran 0.1n 2.5u 0 0.5n
@@ -95,7 +96,7 @@ echo "cm_err_mv = $&cm_err_mv"
 echo "cm_drift_mv = $&cm_drift_mv"
 echo "idd_bench_ma = $&idd_ma"
 
-* each CMFB sink against the tail, at the end of p1 and of p2
+* each sink (CMFB part and fixed part) against the tail, at the end of p1 and of p2
 let sink_tail_ratio = 1e9
 foreach instant 2.448u 2.495u
   let itail = 1
@@ -104,6 +105,12 @@ foreach instant 2.448u 2.495u
   meas tran itail find @n.xdut.xm11.nsg13_lv_pmos[ids] at=$instant
   meas tran isinkp find @n.xdut.xm14.nsg13_lv_nmos[ids] at=$instant
   meas tran isinkn find @n.xdut.xm15.nsg13_lv_nmos[ids] at=$instant
+  let ifixp = 0
+  let ifixn = 0
+  meas tran ifixp find @n.xdut.xm60.nsg13_lv_nmos[ids] at=$instant
+  meas tran ifixn find @n.xdut.xm61.nsg13_lv_nmos[ids] at=$instant
+  let isinkp = isinkp + ifixp
+  let isinkn = isinkn + ifixn
   let sink_tail_ratio = min(sink_tail_ratio, min(isinkp, isinkn) / abs(itail))
 end
 echo "sink_tail_ratio = $&sink_tail_ratio"

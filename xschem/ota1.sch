@@ -22,10 +22,10 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {one sink finger, its Vds near the fold node} 680 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=1e-6 l=42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=R1 w=1e-6 l=34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 30 0 0 {name=l14 sig_type=std_logic lab=pcs}
-T {about 0.17 V across M22 at ss_hot} 1000 45 0 0 0.2 0.2 {}
+T {about 0.14 V across M22 at ss_hot, leaving M20 room at the top of the swing} 1000 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M9 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l15 sig_type=std_logic lab=pcs}
 C {lab_pin.sym} 1260 0 0 0 {name=l16 sig_type=std_logic lab=vbpc}
@@ -60,18 +60,18 @@ C {lab_pin.sym} 300 260 0 0 {name=l34 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 340 290 0 0 {name=l35 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 340 260 0 0 {name=l36 sig_type=std_logic lab=tail}
 T {weak inversion for gm, short for a small gate load} 360 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=268.8u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M14 l=1u w=76.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l37 sig_type=std_logic lab=fp}
 C {lab_pin.sym} 620 260 0 0 {name=l38 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {CMFB sink, 28 fingers of the M6 unit, 7/6 of the tail} 680 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=268.8u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CMFB part of the sink, 8 fingers of the M6 unit} 680 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M15 l=1u w=76.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=fn}
 C {lab_pin.sym} 940 260 0 0 {name=l42 sig_type=std_logic lab=cmctl}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {CMFB sink, 28 fingers of the M6 unit, 7/6 of the tail} 1000 305 0 0 0.2 0.2 {}
+T {CMFB part of the sink, 8 fingers of the M6 unit} 1000 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M18 l=0.5u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1260 260 0 0 {name=l46 sig_type=std_logic lab=boostp}
@@ -344,7 +344,19 @@ C {sg13g2_pr/cap_cpara.sym} 1280 2080 0 0 {name=C20 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1280 2050 0 0 {name=l237 sig_type=std_logic lab=boostn}
 C {lab_pin.sym} 1280 2110 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {estimated wire load} 1320 2125 0 0 0.2 0.2 {}
-T {The sink carries 7/6 of the tail, so a slewing fold node keeps its cascode on. In reset only the outp-outn and inp-inn shorts act; the clocked CMFB settles the common mode, and nothing is drawn from vcm} -400 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2340 0 0 {name=M60 l=1u w=192u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2310 0 0 {name=l239 sig_type=std_logic lab=fp}
+C {lab_pin.sym} 620 2340 0 0 {name=l240 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 2370 0 0 {name=l241 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 2340 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {fixed part of the sink, 20 fingers, out of the CMFB reach} 680 2385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2340 0 0 {name=M61 l=1u w=192u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 2310 0 0 {name=l243 sig_type=std_logic lab=fn}
+C {lab_pin.sym} 940 2340 0 0 {name=l244 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 2370 0 0 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 2340 0 0 {name=l246 sig_type=std_logic lab=vss}
+T {fixed part of the sink, 20 fingers, out of the CMFB reach} 1000 2385 0 0 0.2 0.2 {}
+T {The sink carries 7/6 of the tail, so a slewing fold node keeps its cascode on. Most of it (M60, M61) sits on vbn, out of reach of the CMFB, so a common-mode kick cannot starve a cascode while the output slews. In reset only the outp-outn and inp-inn shorts act; the clocked CMFB settles the common mode, and nothing is drawn from vcm} -400 -760 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=outp}
