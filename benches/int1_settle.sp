@@ -50,7 +50,7 @@ rb6 sb_src d1b_6 50
 rb7 sb_src d1b_7 50
 
 * blocks around the integrator
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 vdd 0 clkgen
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 trk1 trk1b trk2 trk2b vdd 0 clkgen
 xbias ib1 ib2 vicm vdd 0 bias
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
 + t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 0 ladder

@@ -3,38 +3,41 @@
 .include spice/quant1.spice
 .include spice/dacsel.spice
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
 
 * references, 10 ohm and 1 nH each
-vrp vrp_src 0 0.8
+vrp vrp_src 0 pwl(0 0 1n 0.8)
 rrp vrp_src vrp_mid 10
 lrp vrp_mid vrefp 1n
-vrn vrn_src 0 0.4
+vrn vrn_src 0 pwl(0 0 1n 0.4)
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
 
 * x1 through 200 ohm in place of the first integrator's output
-vx1p x1p_src 0 pwl(0 0.6 1 0.6)
-vx1n x1n_src 0 pwl(0 0.6 1 0.6)
+vx1p x1p_src 0 pwl(0 0 1n 0.6)
+vx1n x1n_src 0 pwl(0 0 1n 0.6)
 rx1p x1p_src x1p 200
 rx1n x1n_src x1n 200
 
-* phases through 50 ohm, 0.2 ns edges, CLK rising at 0 of every 100 ns period
-vp1 p1_src 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 48.8n 100n)
-rp1 p1_src p1 50
-vp1b p1b_src 0 pulse({vdd} 0 1.9n 0.2n 0.2n 48.8n 100n)
-rp1b p1b_src p1b 50
-vp2 p2_src 0 pulse({vdd} 0 0.4n 0.2n 0.2n 52.3n 100n)
-rp2 p2_src p2 50
-vp2b p2b_src 0 pulse(0 {vdd} 0.4n 0.2n 0.2n 52.3n 100n)
-rp2b p2b_src p2b 50
-vp2d p2d_src 0 pulse({vdd} 0 0.9n 0.2n 0.2n 51.8n 100n)
-rp2d p2d_src p2d 50
-vp2db p2db_src 0 pulse(0 {vdd} 0.9n 0.2n 0.2n 51.8n 100n)
-rp2db p2db_src p2db 50
-vl1 l1_src 0 pulse(0 {vdd} 49.9n 0.2n 0.2n 49.6n 100n)
-rl1 l1_src l1 50
+* phases from the clock generator, CLK through 50 ohm with 0.2 ns edges,
+* rising at 0.2 ns of every 100 ns period from 200 ns, after the ladder's
+* capacitors have charged from the uic start
+vclk clk_src 0 pulse(0 {vdd} 200.1n 0.2n 0.2n 49.8n 100n)
+rclk clk_src clk 50
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 trk1 trk1b trk2 trk2b vdd vss clkgen
+
+* the rest of the phase loads in the modulator: int2's p1 switches, the
+* bootstraps and int1 on p1d and p2d, the stage-2 comparators
+xlp1 p1 vss cparasitic C=100f
+xlp1b p1b vss cparasitic C=100f
+xlp1d p1d vss cparasitic C=600f
+xlp1db p1db vss cparasitic C=600f
+xlp2d p2d vss cparasitic C=600f
+xlp2db p2db vss cparasitic C=600f
+xll2 l2 vss cparasitic C=100f
+xltrk2 trk2 vss cparasitic C=100f
+xltrk2b trk2b vss cparasitic C=100f
 
 * stage-2 bits, mid code (four ones), the upper four switch to ones for the last clock
 vd2_0 d2_0_src 0 {vdd}
@@ -53,21 +56,21 @@ vd2_3 d2_3_src 0 {vdd}
 rd2_3 d2_3_src d2_3 100
 vd2b_3 d2b_3_src 0 0
 rd2b_3 d2b_3_src d2b_3 100
-vd2_4 d2_4_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+vd2_4 d2_4_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
 rd2_4 d2_4_src d2_4 100
-vd2b_4 d2b_4_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+vd2b_4 d2b_4_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
 rd2b_4 d2b_4_src d2b_4 100
-vd2_5 d2_5_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+vd2_5 d2_5_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
 rd2_5 d2_5_src d2_5 100
-vd2b_5 d2b_5_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+vd2b_5 d2b_5_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
 rd2b_5 d2b_5_src d2b_5 100
-vd2_6 d2_6_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+vd2_6 d2_6_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
 rd2_6 d2_6_src d2_6 100
-vd2b_6 d2b_6_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+vd2b_6 d2b_6_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
 rd2b_6 d2b_6_src d2b_6 100
-vd2_7 d2_7_src 0 pwl(0 0 902.9n 0 903.1n {vdd})
+vd2_7 d2_7_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
 rd2_7 d2_7_src d2_7 100
-vd2b_7 d2b_7_src 0 pwl(0 {vdd} 902.9n {vdd} 903.1n 0)
+vd2b_7 d2b_7_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
 rd2b_7 d2b_7_src d2b_7 100
 
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
@@ -77,7 +80,7 @@ xq1 q1p q1n x1p x1n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2
 + d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
 + d1b_0 d1b_1 d1b_2 d1b_3 d1b_4 d1b_5 d1b_6 d1b_7
 + t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn
-+ p1 p1b p2 p2b p2d p2db l1 vdd vss quant1
++ p1 p1b p2 p2b p2d p2db l1 trk1 trk1b vdd vss quant1
 
 * loads of the thermometer outputs
 xld1_0 d1_0 vss cparasitic C=20f
@@ -90,9 +93,12 @@ xld1_6 d1_6 vss cparasitic C=20f
 xld1_7 d1_7 vss cparasitic C=20f
 
 
+.options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(q1p) v(q1n) v(vcm) v(vdd)
++ v(t1p1) v(t1m1)
 
 * Clock j (1 to 8) tries comparator j, clock 9 tries comparator 5 with the
 * stage-2 bits all ones. x1 changes at 60 ns of the clock before, in p2.
@@ -111,25 +117,29 @@ let lo[8] = ideal[8] - 0.25
 let hi[8] = ideal[8] + 0.25
 let cmerr = 0
 let cmkick = 0
+let vcmmove = 0
 let alpha = 0
+let good = 0
 let step = 0
 while step < 6
   let x = (lo + hi) / 2
-  let tp = vector(40)
-  let tn = vector(40)
-  let tp[1] = 0.6
-  let tn[1] = 0.6
+  let tp = vector(42)
+  let tn = vector(42)
+  let tp[2] = 1e-9
+  let tn[2] = 1e-9
+  let tp[3] = 0.6
+  let tn[3] = 0.6
   let prev = 0
   let j = 0
   while j < 9
-    let ia = 4 * j + 2
-    let tp[ia] = j * 100e-9 + 60e-9
+    let ia = 4 * j + 4
+    let tp[ia] = 200e-9 + j * 100e-9 + 60e-9
     let tn[ia] = tp[ia]
     let ia = ia + 1
     let tp[ia] = 0.6 + 0.2 * prev
     let tn[ia] = 0.6 - 0.2 * prev
     let ia = ia + 1
-    let tp[ia] = j * 100e-9 + 60.2e-9
+    let tp[ia] = 200e-9 + j * 100e-9 + 60.2e-9
     let tn[ia] = tp[ia]
     let ia = ia + 1
     let tp[ia] = 0.6 + 0.2 * x[j]
@@ -137,15 +147,18 @@ while step < 6
     let prev = x[j]
     let j = j + 1
   end
-  let tp[38] = 1e-6
-  let tp[39] = 0.6 + 0.2 * prev
-  let tn[38] = 1e-6
-  let tn[39] = 0.6 - 0.2 * prev
+  let tp[40] = 2e-6
+  let tp[41] = 0.6 + 0.2 * prev
+  let tn[40] = 2e-6
+  let tn[41] = 0.6 - 0.2 * prev
   alter @vx1p[pwl] = tp
   alter @vx1n[pwl] = tn
-  tran 1n 996n 0 10n
-  let vh = 0.5 * v(vdd)[0]
-  let cmv = v(q1p) + v(q1n) - 2 * v(vcm)
+  tran 1n 1196n 0 10n uic
+  if v(vdd)[length(v(vdd)) - 1] > 0.5
+    let good = good + 1
+  end
+  let vh = 0.5 * v(vdd)[length(v(vdd)) - 1]
+  let cmv = v(q1p) + v(q1n) - v(t1p1) - v(t1m1)
   let qdiff = v(q1p) - v(q1n)
   let xdiff = v(x1p) - v(x1n)
   let j = 0
@@ -154,7 +167,7 @@ while step < 6
     if j = 8
       let k = 4
     end
-    let tread = j * 100e-9 + 195e-9
+    let tread = 200e-9 + j * 100e-9 + 195e-9
     if k = 0
       meas tran dq find v(d1_0) at=$&tread
     end
@@ -184,8 +197,8 @@ while step < 6
     else
       let lo[j] = x[j]
     end
-    let tstrobe = j * 100e-9 + 150e-9
-    let tkick = j * 100e-9 + 150.6e-9
+    let tstrobe = 200e-9 + j * 100e-9 + 150.2e-9
+    let tkick = 200e-9 + j * 100e-9 + 151.2e-9
     if j = 0
       meas tran qlow find qdiff at=$&tstrobe
       meas tran xlow find xdiff at=$&tstrobe
@@ -202,12 +215,24 @@ while step < 6
     if abs(cmk) > abs(cmkick)
       let cmkick = cmk
     end
+    let tc0 = 200e-9 + j * 100e-9 + 100.2e-9
+    let tc1 = 200e-9 + j * 100e-9 + 200.2e-9
+    meas tran vcmhi max v(vcm) from=$&tc0 to=$&tc1
+    meas tran vcmlo min v(vcm) from=$&tc0 to=$&tc1
+    if vcmhi - vcmlo > vcmmove
+      let vcmmove = vcmhi - vcmlo
+    end
     let j = j + 1
   end
 * alpha from the q1 and x1 differences of the first and eighth clocks
   let alpha = (qhigh - qlow) / (xhigh - xlow)
   destroy all
   let step = step + 1
+end
+
+if good < 6
+  echo "a transient of the search failed"
+  quit 1
 end
 
 let found = (lo + hi) / 2
@@ -232,5 +257,7 @@ echo "v2_step_lsb = $&v2step"
 echo "q1cm_err_mv = $&cmerrmv"
 echo "q1cm_kick_mv = $&cmkickmv"
 echo "alpha_meas = $&alpha"
+let vcmmovemv = 1000 * vcmmove
+echo "vcm_move_mv = $&vcmmovemv"
 .endc
 .end

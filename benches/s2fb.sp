@@ -52,7 +52,7 @@ rb6 hi_src d1b_6 50
 rb7 hi_src d1b_7 50
 
 * blocks
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 vdd 0 clkgen
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 trk1 trk1b trk2 trk2b vdd 0 clkgen
 xbias ib1 ib2 vicm vdd 0 bias
 vib1 vdd ib1 0
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
@@ -62,10 +62,10 @@ xsel d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1b_0 d1b_1 d1b_2 d1b_3 d1b_4 d1b_5
 xint2 x1p x1n vicm vcm x2p x2n rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib2 vdd 0 int2
 xq2 x2p x2n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
-+ t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 l2 vdd 0 quant2
++ t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 l2 trk2 trk2b vdd 0 quant2
 xq1 q1p q1n x1p x1n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
 + o1_0 o1_1 o1_2 o1_3 o1_4 o1_5 o1_6 o1_7 o1b_0 o1b_1 o1b_2 o1b_3 o1b_4 o1b_5 o1b_6 o1b_7
-+ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 vdd 0 quant1
++ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 trk1 trk1b vdd 0 quant1
 
 .control
 set num_threads=1

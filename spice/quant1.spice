@@ -4,12 +4,12 @@
 + d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
 + d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7
 + d1b_0 d1b_1 d1b_2 d1b_3 d1b_4 d1b_5 d1b_6 d1b_7
-+ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 vdd vss
++ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 trk1 trk1b vdd vss
 
 * C_x, 32 units per side, plates to x1 in p1 and to vcm in p2d
-* Units are the smallest valid MIM (7 um). At this size the eight comparator
-* gates, the park switch and the wiring already bring alpha to 0.75, so the
-* trim capacitor from q1 to vss is left out.
+* Units are the smallest valid MIM (7 um). The comparators' hold capacitors
+* bring alpha near 0.5, and the trim capacitors below set it there, because
+* the stage-1 taps sit at 0.5 (2k-9)/8 FS.
 xcxp0 q1p cxp cap_cmim w=7u l=7u
 xcxp1 q1p cxp cap_cmim w=7u l=7u
 xcxp2 q1p cxp cap_cmim w=7u l=7u
@@ -133,10 +133,9 @@ xsvpc7 vcm cvp7 p2d p2db vdd vss swtg
 xsvnr7 r2n_7 cvn7 p1 p1b vdd vss swtg
 xsvnc7 vcm cvn7 p2d p2db vdd vss swtg
 
-* summing nodes parked at vcm in p2, NMOS only, as its junctions and
-* injection are a third of a transmission gate's
-xsqp vcm q1p p2 vss swn
-xsqn vcm q1n p2 vss swn
+* summing nodes parked at vcm in p2; an NMOS alone is 41 kohm at ss_cold
+xsqp vcm q1p p2 p2b vdd vss swtg
+xsqn vcm q1n p2 p2b vdd vss swtg
 
 * wiring
 xwqp q1p vss cparasitic C=20f
@@ -146,13 +145,13 @@ xwxn cxn vss cparasitic C=10f
 xwl1 l1 vss cparasitic C=30f
 
 * comparator k decides at alpha*(2k-9)/8 FS
-xcmp0 q1p q1n t1m7 t1p7 l1 d1_0 d1b_0 vdd vss cmp
-xcmp1 q1p q1n t1m5 t1p5 l1 d1_1 d1b_1 vdd vss cmp
-xcmp2 q1p q1n t1m3 t1p3 l1 d1_2 d1b_2 vdd vss cmp
-xcmp3 q1p q1n t1m1 t1p1 l1 d1_3 d1b_3 vdd vss cmp
-xcmp4 q1p q1n t1p1 t1m1 l1 d1_4 d1b_4 vdd vss cmp
-xcmp5 q1p q1n t1p3 t1m3 l1 d1_5 d1b_5 vdd vss cmp
-xcmp6 q1p q1n t1p5 t1m5 l1 d1_6 d1b_6 vdd vss cmp
-xcmp7 q1p q1n t1p7 t1m7 l1 d1_7 d1b_7 vdd vss cmp
+xcmp0 q1p q1n t1m7 t1p7 l1 d1_0 d1b_0 trk1 trk1b vdd vss cmp
+xcmp1 q1p q1n t1m5 t1p5 l1 d1_1 d1b_1 trk1 trk1b vdd vss cmp
+xcmp2 q1p q1n t1m3 t1p3 l1 d1_2 d1b_2 trk1 trk1b vdd vss cmp
+xcmp3 q1p q1n t1m1 t1p1 l1 d1_3 d1b_3 trk1 trk1b vdd vss cmp
+xcmp4 q1p q1n t1p1 t1m1 l1 d1_4 d1b_4 trk1 trk1b vdd vss cmp
+xcmp5 q1p q1n t1p3 t1m3 l1 d1_5 d1b_5 trk1 trk1b vdd vss cmp
+xcmp6 q1p q1n t1p5 t1m5 l1 d1_6 d1b_6 trk1 trk1b vdd vss cmp
+xcmp7 q1p q1n t1p7 t1m7 l1 d1_7 d1b_7 trk1 trk1b vdd vss cmp
 
 .ends quant1

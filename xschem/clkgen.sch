@@ -15,8 +15,12 @@ C {opin.sym} -600 -120 0 0 {name=p8 lab=p2d}
 C {opin.sym} -600 -80 0 0 {name=p9 lab=p2db}
 C {opin.sym} -600 -40 0 0 {name=p10 lab=l1}
 C {opin.sym} -600 0 0 0 {name=p11 lab=l2}
-C {iopin.sym} -600 40 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -600 80 0 0 {name=p13 lab=vss}
+C {opin.sym} -600 40 0 0 {name=p14 lab=trk1}
+C {opin.sym} -600 80 0 0 {name=p15 lab=trk1b}
+C {opin.sym} -600 120 0 0 {name=p16 lab=trk2}
+C {opin.sym} -600 160 0 0 {name=p17 lab=trk2b}
+C {iopin.sym} -600 200 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -600 240 0 0 {name=p13 lab=vss}
 C {inv.sym} 0 -1200 0 0 {name=xi1}
 C {lab_pin.sym} -60 -1200 0 0 {name=l14 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 60 -1200 0 0 {name=l15 sig_type=std_logic lab=clkb0}
@@ -33,10 +37,10 @@ C {lab_pin.sym} 440 -1200 0 0 {name=l22 sig_type=std_logic lab=clkb0}
 C {lab_pin.sym} 560 -1200 0 0 {name=l23 sig_type=std_logic lab=dk_r}
 C {lab_pin.sym} 480 -1240 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -1160 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 650 -1200 0 0 {name=Rdk w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 650 -1200 0 0 {name=Rdk w=1e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 -1230 0 0 {name=l26 sig_type=std_logic lab=dk_r}
 C {lab_pin.sym} 650 -1170 0 0 {name=l27 sig_type=std_logic lab=dk_c}
-T {0.5 ns, p1 opens after L1} 690 -1210 0 0 0.2 0.2 {}
+T {0.8 ns, p1 opens after L1} 690 -1210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -1200 0 0 {name=Cdk model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -1230 0 0 {name=l28 sig_type=std_logic lab=dk_c}
 C {lab_pin.sym} 800 -1170 0 0 {name=l29 sig_type=std_logic lab=vss}
@@ -388,13 +392,13 @@ T {output wiring in the block} 1240 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1540 0 0 {name=dl1m1p l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 0 {name=l258 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1570 0 0 {name=l259 sig_type=std_logic lab=dl1_b1}
-C {lab_pin.sym} -20 1540 0 0 {name=l260 sig_type=std_logic lab=clkb0}
+C {lab_pin.sym} -20 1540 0 0 {name=l260 sig_type=std_logic lab=l1d}
 C {lab_pin.sym} 20 1540 0 0 {name=l261 sig_type=std_logic lab=vdd}
 T {fanout 7 into the output stage} 40 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=dl1m1n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 0 {name=l262 sig_type=std_logic lab=dl1_b1}
 C {lab_pin.sym} 20 1690 0 0 {name=l263 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -20 1660 0 0 {name=l264 sig_type=std_logic lab=clkb0}
+C {lab_pin.sym} -20 1660 0 0 {name=l264 sig_type=std_logic lab=l1d}
 C {lab_pin.sym} 20 1660 0 0 {name=l265 sig_type=std_logic lab=vss}
 T {half the pmos, equal edges} 40 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1540 0 0 {name=dl1o1p l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -441,3 +445,190 @@ C {sg13g2_pr/cap_cpara.sym} 1200 1900 0 0 {name=Cdl2w1 model=cparasitic C=10f sp
 C {lab_pin.sym} 1200 1870 0 0 {name=l292 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 1200 1930 0 0 {name=l293 sig_type=std_logic lab=vss}
 T {output wiring in the block} 1240 1890 0 0 0.2 0.2 {}
+C {nor2.sym} 0 2300 0 0 {name=xn5}
+C {lab_pin.sym} -60 2290 0 0 {name=l1000 sig_type=std_logic lab=clkt}
+C {lab_pin.sym} -60 2310 0 0 {name=l1001 sig_type=std_logic lab=p2x}
+C {lab_pin.sym} 60 2290 0 0 {name=l1002 sig_type=std_logic lab=l1x}
+C {lab_pin.sym} -20 2250 0 0 {name=l1003 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2350 0 0 {name=l1004 sig_type=std_logic lab=vss}
+T {L1 is a pulse from the falling clock edge to p2 closing, so the comparators reset before trk1 reconnects them to q1} 0 2180 0 0 0.2 0.2 {}
+C {inv.sym} 300 2300 0 0 {name=dl1a}
+C {lab_pin.sym} 240 2300 0 0 {name=l1005 sig_type=std_logic lab=l1x}
+C {lab_pin.sym} 360 2300 0 0 {name=l1006 sig_type=std_logic lab=dl1_r}
+C {lab_pin.sym} 280 2260 0 0 {name=l1007 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 2340 0 0 {name=l1008 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 450 2300 0 0 {name=Rdl1 w=1e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 450 2270 0 0 {name=l1009 sig_type=std_logic lab=dl1_r}
+C {lab_pin.sym} 450 2330 0 0 {name=l1010 sig_type=std_logic lab=dl1_c}
+T {0.2 ns, trk1 opens first} 490 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 2300 0 0 {name=Cdl1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 2270 0 0 {name=l1011 sig_type=std_logic lab=dl1_c}
+C {lab_pin.sym} 600 2330 0 0 {name=l1012 sig_type=std_logic lab=vss}
+T {sets the delay with the rppd} 620 2240 0 0 0.2 0.2 {}
+C {inv.sym} 750 2300 0 0 {name=dl1b}
+C {lab_pin.sym} 690 2300 0 0 {name=l1013 sig_type=std_logic lab=dl1_c}
+C {lab_pin.sym} 810 2300 0 0 {name=l1014 sig_type=std_logic lab=l1d}
+C {lab_pin.sym} 730 2260 0 0 {name=l1015 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 730 2340 0 0 {name=l1016 sig_type=std_logic lab=vss}
+C {inv.sym} 0 2600 0 0 {name=dp2ta}
+C {lab_pin.sym} -60 2600 0 0 {name=l1017 sig_type=std_logic lab=p2d}
+C {lab_pin.sym} 60 2600 0 0 {name=l1018 sig_type=std_logic lab=dp2t_r}
+C {lab_pin.sym} -20 2560 0 0 {name=l1019 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2640 0 0 {name=l1020 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 150 2600 0 0 {name=Rdp2t w=1e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 2570 0 0 {name=l1021 sig_type=std_logic lab=dp2t_r}
+C {lab_pin.sym} 150 2630 0 0 {name=l1022 sig_type=std_logic lab=dp2t_c}
+T {about 2 ns, the comparator tails recover before trk1 closes} 190 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2600 0 0 {name=Cdp2t model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2570 0 0 {name=l1023 sig_type=std_logic lab=dp2t_c}
+C {lab_pin.sym} 300 2630 0 0 {name=l1024 sig_type=std_logic lab=vss}
+T {sets the delay with the rppd} 320 2540 0 0 0.2 0.2 {}
+C {inv.sym} 450 2600 0 0 {name=dp2tb}
+C {lab_pin.sym} 390 2600 0 0 {name=l1025 sig_type=std_logic lab=dp2t_c}
+C {lab_pin.sym} 510 2600 0 0 {name=l1026 sig_type=std_logic lab=p2dd}
+C {lab_pin.sym} 430 2560 0 0 {name=l1027 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 430 2640 0 0 {name=l1028 sig_type=std_logic lab=vss}
+C {nor2.sym} 800 2600 0 0 {name=xn6}
+C {lab_pin.sym} 740 2590 0 0 {name=l1029 sig_type=std_logic lab=clkt}
+C {lab_pin.sym} 740 2610 0 0 {name=l1030 sig_type=std_logic lab=p2dd}
+C {lab_pin.sym} 860 2590 0 0 {name=l1031 sig_type=std_logic lab=trk1x}
+C {lab_pin.sym} 780 2550 0 0 {name=l1032 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 2650 0 0 {name=l1033 sig_type=std_logic lab=vss}
+T {trk1 tracks q1 from p2d closing until the falling clock edge, while q1 is parked or settling} 0 2480 0 0 0.2 0.2 {}
+C {nor2.sym} 0 2900 0 0 {name=xn7}
+C {lab_pin.sym} -60 2890 0 0 {name=l1034 sig_type=std_logic lab=clkt}
+C {lab_pin.sym} -60 2910 0 0 {name=l1035 sig_type=std_logic lab=l2dd}
+C {lab_pin.sym} 60 2890 0 0 {name=l1036 sig_type=std_logic lab=trk2x}
+C {lab_pin.sym} -20 2850 0 0 {name=l1037 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2950 0 0 {name=l1038 sig_type=std_logic lab=vss}
+T {trk2 holds x2 from the rising clock edge until 2 ns after L2 falls, so x2 takes only a small reset kick back, before OTA2 settles in p2} 0 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=dtrk1m1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 0 {name=l1039 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 3230 0 0 {name=l1040 sig_type=std_logic lab=dtrk1_b1}
+C {lab_pin.sym} -20 3200 0 0 {name=l1041 sig_type=std_logic lab=trk1x}
+C {lab_pin.sym} 20 3200 0 0 {name=l1042 sig_type=std_logic lab=vdd}
+T {fanout 4 into the output stage} 40 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3320 0 0 {name=dtrk1m1n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3290 0 0 {name=l1043 sig_type=std_logic lab=dtrk1_b1}
+C {lab_pin.sym} 20 3350 0 0 {name=l1044 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 3320 0 0 {name=l1045 sig_type=std_logic lab=trk1x}
+C {lab_pin.sym} 20 3320 0 0 {name=l1046 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 40 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=dtrk1o1p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3170 0 0 {name=l1047 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 3230 0 0 {name=l1048 sig_type=std_logic lab=trk1b}
+C {lab_pin.sym} 580 3200 0 0 {name=l1049 sig_type=std_logic lab=dtrk1_b1}
+C {lab_pin.sym} 620 3200 0 0 {name=l1050 sig_type=std_logic lab=vdd}
+T {0.2 ns edge into 0.3 pF} 640 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3320 0 0 {name=dtrk1o1n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3290 0 0 {name=l1051 sig_type=std_logic lab=trk1b}
+C {lab_pin.sym} 620 3350 0 0 {name=l1052 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 3320 0 0 {name=l1053 sig_type=std_logic lab=dtrk1_b1}
+C {lab_pin.sym} 620 3320 0 0 {name=l1054 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 640 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3200 0 0 {name=dtrk1m2p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3170 0 0 {name=l1055 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 3230 0 0 {name=l1056 sig_type=std_logic lab=dtrk1_b2}
+C {lab_pin.sym} 280 3200 0 0 {name=l1057 sig_type=std_logic lab=dtrk1_b1}
+C {lab_pin.sym} 320 3200 0 0 {name=l1058 sig_type=std_logic lab=vdd}
+T {as m1, balances the two legs} 340 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3320 0 0 {name=dtrk1m2n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3290 0 0 {name=l1059 sig_type=std_logic lab=dtrk1_b2}
+C {lab_pin.sym} 320 3350 0 0 {name=l1060 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 3320 0 0 {name=l1061 sig_type=std_logic lab=dtrk1_b1}
+C {lab_pin.sym} 320 3320 0 0 {name=l1062 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 340 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3200 0 0 {name=dtrk1o2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3170 0 0 {name=l1063 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 3230 0 0 {name=l1064 sig_type=std_logic lab=trk1}
+C {lab_pin.sym} 880 3200 0 0 {name=l1065 sig_type=std_logic lab=dtrk1_b2}
+C {lab_pin.sym} 920 3200 0 0 {name=l1066 sig_type=std_logic lab=vdd}
+T {0.2 ns edge into 0.3 pF} 940 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3320 0 0 {name=dtrk1o2n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3290 0 0 {name=l1067 sig_type=std_logic lab=trk1}
+C {lab_pin.sym} 920 3350 0 0 {name=l1068 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 3320 0 0 {name=l1069 sig_type=std_logic lab=dtrk1_b2}
+C {lab_pin.sym} 920 3320 0 0 {name=l1070 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 940 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3160 0 0 {name=Cdtrk1w1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 3130 0 0 {name=l1071 sig_type=std_logic lab=trk1b}
+C {lab_pin.sym} 1200 3190 0 0 {name=l1072 sig_type=std_logic lab=vss}
+T {output wiring in the block} 1220 3100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3360 0 0 {name=Cdtrk1w2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 3330 0 0 {name=l1073 sig_type=std_logic lab=trk1}
+C {lab_pin.sym} 1200 3390 0 0 {name=l1074 sig_type=std_logic lab=vss}
+T {output wiring in the block} 1220 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=dtrk2m1p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3570 0 0 {name=l1075 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 3630 0 0 {name=l1076 sig_type=std_logic lab=dtrk2_b1}
+C {lab_pin.sym} -20 3600 0 0 {name=l1077 sig_type=std_logic lab=trk2x}
+C {lab_pin.sym} 20 3600 0 0 {name=l1078 sig_type=std_logic lab=vdd}
+T {fanout 4 into the output stage} 40 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3720 0 0 {name=dtrk2m1n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3690 0 0 {name=l1079 sig_type=std_logic lab=dtrk2_b1}
+C {lab_pin.sym} 20 3750 0 0 {name=l1080 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 3720 0 0 {name=l1081 sig_type=std_logic lab=trk2x}
+C {lab_pin.sym} 20 3720 0 0 {name=l1082 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 40 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=dtrk2o1p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3570 0 0 {name=l1083 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 3630 0 0 {name=l1084 sig_type=std_logic lab=trk2}
+C {lab_pin.sym} 580 3600 0 0 {name=l1085 sig_type=std_logic lab=dtrk2_b1}
+C {lab_pin.sym} 620 3600 0 0 {name=l1086 sig_type=std_logic lab=vdd}
+T {0.2 ns edge into 0.3 pF} 640 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3720 0 0 {name=dtrk2o1n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 3690 0 0 {name=l1087 sig_type=std_logic lab=trk2}
+C {lab_pin.sym} 620 3750 0 0 {name=l1088 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 3720 0 0 {name=l1089 sig_type=std_logic lab=dtrk2_b1}
+C {lab_pin.sym} 620 3720 0 0 {name=l1090 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 640 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3600 0 0 {name=dtrk2m2p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3570 0 0 {name=l1091 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 3630 0 0 {name=l1092 sig_type=std_logic lab=dtrk2_b2}
+C {lab_pin.sym} 280 3600 0 0 {name=l1093 sig_type=std_logic lab=dtrk2_b1}
+C {lab_pin.sym} 320 3600 0 0 {name=l1094 sig_type=std_logic lab=vdd}
+T {as m1, balances the two legs} 340 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3720 0 0 {name=dtrk2m2n l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3690 0 0 {name=l1095 sig_type=std_logic lab=dtrk2_b2}
+C {lab_pin.sym} 320 3750 0 0 {name=l1096 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 3720 0 0 {name=l1097 sig_type=std_logic lab=dtrk2_b1}
+C {lab_pin.sym} 320 3720 0 0 {name=l1098 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 340 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3600 0 0 {name=dtrk2o2p l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3570 0 0 {name=l1099 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 3630 0 0 {name=l1100 sig_type=std_logic lab=trk2b}
+C {lab_pin.sym} 880 3600 0 0 {name=l1101 sig_type=std_logic lab=dtrk2_b2}
+C {lab_pin.sym} 920 3600 0 0 {name=l1102 sig_type=std_logic lab=vdd}
+T {0.2 ns edge into 0.3 pF} 940 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3720 0 0 {name=dtrk2o2n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3690 0 0 {name=l1103 sig_type=std_logic lab=trk2b}
+C {lab_pin.sym} 920 3750 0 0 {name=l1104 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 3720 0 0 {name=l1105 sig_type=std_logic lab=dtrk2_b2}
+C {lab_pin.sym} 920 3720 0 0 {name=l1106 sig_type=std_logic lab=vss}
+T {half the pmos, equal edges} 940 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3560 0 0 {name=Cdtrk2w1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 3530 0 0 {name=l1107 sig_type=std_logic lab=trk2}
+C {lab_pin.sym} 1200 3590 0 0 {name=l1108 sig_type=std_logic lab=vss}
+T {output wiring in the block} 1220 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3760 0 0 {name=Cdtrk2w2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 3730 0 0 {name=l1109 sig_type=std_logic lab=trk2b}
+C {lab_pin.sym} 1200 3790 0 0 {name=l1110 sig_type=std_logic lab=vss}
+T {output wiring in the block} 1220 3700 0 0 0.2 0.2 {}
+C {inv.sym} 1000 2900 0 0 {name=dl2ta}
+C {lab_pin.sym} 940 2900 0 0 {name=l3000 sig_type=std_logic lab=l2x}
+C {lab_pin.sym} 1060 2900 0 0 {name=l3001 sig_type=std_logic lab=dl2t_r}
+C {lab_pin.sym} 980 2860 0 0 {name=l3002 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2940 0 0 {name=l3003 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 2900 0 0 {name=Rdl2t w=1e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1150 2870 0 0 {name=l3004 sig_type=std_logic lab=dl2t_r}
+C {lab_pin.sym} 1150 2930 0 0 {name=l3005 sig_type=std_logic lab=dl2t_c}
+T {about 2 ns, the comparator tails recover before trk2 closes} 1190 2890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 2900 0 0 {name=Cdl2t model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2870 0 0 {name=l3006 sig_type=std_logic lab=dl2t_c}
+C {lab_pin.sym} 1300 2930 0 0 {name=l3007 sig_type=std_logic lab=vss}
+T {sets the delay with the rppd} 1320 2840 0 0 0.2 0.2 {}
+C {inv.sym} 1450 2900 0 0 {name=dl2tb}
+C {lab_pin.sym} 1390 2900 0 0 {name=l3008 sig_type=std_logic lab=dl2t_c}
+C {lab_pin.sym} 1510 2900 0 0 {name=l3009 sig_type=std_logic lab=l2dd}
+C {lab_pin.sym} 1430 2860 0 0 {name=l3010 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1430 2940 0 0 {name=l3011 sig_type=std_logic lab=vss}
