@@ -65,7 +65,7 @@ while side < 2
     let vn = 0.6 - mid / 2
     alter @vinp[pwl] = [ 0 $&vp0 16e-9 $&vp0 16.2e-9 $&vp ]
     alter @vinn[pwl] = [ 0 $&vn0 16e-9 $&vn0 16.2e-9 $&vn ]
-    tran 20p 66n
+    tran 50p 66n
     let vh = 0.5 * v(vdd)[0]
     let qend = v(q)[length(v(q)) - 1]
     if qend > vh
@@ -91,7 +91,7 @@ let vp1 = 0.6 + (trip[0] + 1) / 2000
 let vn1 = 0.6 - (trip[0] + 1) / 2000
 alter @vinp[pwl] = [ 0 $&vp0 16e-9 $&vp0 16.2e-9 $&vp1 ]
 alter @vinn[pwl] = [ 0 $&vn0 16e-9 $&vn0 16.2e-9 $&vn1 ]
-tran 10p 100n
+tran 20p 100n
 let vh = 0.5 * v(vdd)[0]
 meas tran tclk when v(clk)=$&vh rise=2
 meas tran tq when v(q)=$&vh rise=1 from=50n

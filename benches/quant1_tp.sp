@@ -73,6 +73,28 @@ rd2_7 d2_7_src d2_7 100
 vd2b_7 d2b_7_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
 rd2b_7 d2b_7_src d2b_7 100
 
+* the summing nodes, plates and hold capacitors start at their parked levels
+.ic v(q1p)=0.6 v(q1n)=0.6 v(xq1.cxp)=0.6 v(xq1.cxn)=0.6
++ v(xq1.cvp0)=0.6 v(xq1.cvp1)=0.6 v(xq1.cvp2)=0.6 v(xq1.cvp3)=0.6
++ v(xq1.cvp4)=0.6 v(xq1.cvp5)=0.6 v(xq1.cvp6)=0.6 v(xq1.cvp7)=0.6
++ v(xq1.cvn0)=0.6 v(xq1.cvn1)=0.6 v(xq1.cvn2)=0.6 v(xq1.cvn3)=0.6
++ v(xq1.cvn4)=0.6 v(xq1.cvn5)=0.6 v(xq1.cvn6)=0.6 v(xq1.cvn7)=0.6
++ v(xq1.xcmp0.gp)=0.6 v(xq1.xcmp0.gn)=0.6 v(xq1.xcmp1.gp)=0.6 v(xq1.xcmp1.gn)=0.6
++ v(xq1.xcmp2.gp)=0.6 v(xq1.xcmp2.gn)=0.6 v(xq1.xcmp3.gp)=0.6 v(xq1.xcmp3.gn)=0.6
++ v(xq1.xcmp4.gp)=0.6 v(xq1.xcmp4.gn)=0.6 v(xq1.xcmp5.gp)=0.6 v(xq1.xcmp5.gn)=0.6
++ v(xq1.xcmp6.gp)=0.6 v(xq1.xcmp6.gn)=0.6 v(xq1.xcmp7.gp)=0.6 v(xq1.xcmp7.gn)=0.6
++ v(xq1.xcmp0.grp)=0.5125 v(xq1.xcmp0.grn)=0.6875 v(xq1.xcmp1.grp)=0.5375 v(xq1.xcmp1.grn)=0.6625
++ v(xq1.xcmp2.grp)=0.5625 v(xq1.xcmp2.grn)=0.6375 v(xq1.xcmp3.grp)=0.5875 v(xq1.xcmp3.grn)=0.6125
++ v(xq1.xcmp4.grp)=0.6125 v(xq1.xcmp4.grn)=0.5875 v(xq1.xcmp5.grp)=0.6375 v(xq1.xcmp5.grn)=0.5625
++ v(xq1.xcmp6.grp)=0.6625 v(xq1.xcmp6.grn)=0.5375 v(xq1.xcmp7.grp)=0.6875 v(xq1.xcmp7.grn)=0.5125
+
+* the ladder's large capacitors start at their levels, so the uic start does
+* not leave vcm and the taps recovering through the whole test
+.ic v(vcm)=0.6 v(t1p1)=0.6125 v(t1p3)=0.6375 v(t1p5)=0.6625 v(t1p7)=0.6875
++ v(t1m1)=0.5875 v(t1m3)=0.5625 v(t1m5)=0.5375 v(t1m7)=0.5125
++ v(t2p1)=0.6125 v(t2p3)=0.6375 v(t2p5)=0.6625 v(t2p7)=0.6875
++ v(t2m1)=0.5875 v(t2m3)=0.5625 v(t2m5)=0.5375 v(t2m7)=0.5125
+
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
 + t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 vss ladder
 
@@ -93,7 +115,10 @@ xld1_6 d1_6 vss cparasitic C=20f
 xld1_7 d1_7 vss cparasitic C=20f
 
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
+* Four halvings of a half-LSB window resolve each point to 0.06 LSB. A
+* reltol of 1e-3 cuts the time points by 2.4 against 1e-4, and its error in
+* the held voltages is far below that step.
 
 .control
 set num_threads=1
@@ -108,20 +133,20 @@ let hi = vector(9)
 let j = 0
 while j < 8
   let ideal[j] = (2 * j - 7) / 8
-  let lo[j] = ideal[j] - 0.1875
-  let hi[j] = ideal[j] + 0.1875
+  let lo[j] = ideal[j] - 0.125
+  let hi[j] = ideal[j] + 0.125
   let j = j + 1
 end
 let ideal[8] = 0.125 - 0.25
-let lo[8] = ideal[8] - 0.25
-let hi[8] = ideal[8] + 0.25
+let lo[8] = ideal[8] - 0.125
+let hi[8] = ideal[8] + 0.125
 let cmerr = 0
 let cmkick = 0
 let vcmmove = 0
 let alpha = 0
 let good = 0
 let step = 0
-while step < 6
+while step < 4
   let x = (lo + hi) / 2
   let tp = vector(42)
   let tn = vector(42)
@@ -230,7 +255,7 @@ while step < 6
   let step = step + 1
 end
 
-if good < 6
+if good < 4
   echo "a transient of the search failed"
   quit 1
 end

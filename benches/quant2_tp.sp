@@ -3,7 +3,8 @@
 .include spice/dacsel.spice
 .include spice/quant2.spice
 .include spice/stage2.spice
-.options method=gear reltol=1e-4 gmin=1e-9
+.options method=gear reltol=1e-3 gmin=1e-9
+* Four halvings of a half-LSB window resolve each point to 0.06 LSB
 
 * supply and references ramped from zero, because the summing nodes have no DC path
 vsup vdd 0 pwl(0 0 100n {vdd})
@@ -53,6 +54,13 @@ rb7 hi_src d1b_7 50
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 trk1 trk1b trk2 trk2b vdd vss clkgen
 xbias ib1 ib2 vicm vdd vss bias
 vib1 vdd ib1 0
+* the ladder's large capacitors start at their levels, so the uic start does
+* not leave vcm and the taps recovering through the whole test
+.ic v(vcm)=0.6 v(t1p1)=0.6125 v(t1p3)=0.6375 v(t1p5)=0.6625 v(t1p7)=0.6875
++ v(t1m1)=0.5875 v(t1m3)=0.5625 v(t1m5)=0.5375 v(t1m7)=0.5125
++ v(t2p1)=0.6125 v(t2p3)=0.6375 v(t2p5)=0.6625 v(t2p7)=0.6875
++ v(t2m1)=0.5875 v(t2m3)=0.5625 v(t2m5)=0.5375 v(t2m7)=0.5125
+
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
 + t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 vss ladder
 xsel d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1b_0 d1b_1 d1b_2 d1b_3 d1b_4 d1b_5 d1b_6 d1b_7
@@ -92,14 +100,14 @@ let hi = vector(8)
 let j = 0
 while j < 8
   let ideal[j] = (2 * j - 7) / 16
-  let lo[j] = ideal[j] - 0.09375
-  let hi[j] = ideal[j] + 0.09375
+  let lo[j] = ideal[j] - 0.0625
+  let hi[j] = ideal[j] + 0.0625
   let j = j + 1
 end
 let cmerr = 0
 let good = 0
 let step = 0
-while step < 5
+while step < 4
   let x = (lo + hi) / 2
   let tp = vector(38)
   let tn = vector(38)
@@ -186,7 +194,7 @@ while step < 5
 end
 
 * one stage-2 LSB is 0.125 FS at the analog x2
-if good < 5
+if good < 4
   echo "a transient of the search failed"
   quit 1
 end

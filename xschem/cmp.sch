@@ -177,7 +177,7 @@ C {lab_pin.sym} 280 830 0 0 {name=l1005 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 240 800 0 0 {name=l1006 sig_type=std_logic lab=trkb}
 C {lab_pin.sym} 280 800 0 0 {name=l1007 sig_type=std_logic lab=vdd}
 T {track, carries mid-supply at ss_cold} 300 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=Chgp model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=Chgp model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l1008 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 520 830 0 0 {name=l1009 sig_type=std_logic lab=vss}
 T {hold, about 5 x the gate} 540 740 0 0 0.2 0.2 {}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1080 830 0 0 {name=l1015 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1040 800 0 0 {name=l1016 sig_type=std_logic lab=trkb}
 C {lab_pin.sym} 1080 800 0 0 {name=l1017 sig_type=std_logic lab=vdd}
 T {track, carries mid-supply at ss_cold} 1100 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1320 800 0 0 {name=Chgn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1320 800 0 0 {name=Chgn model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 0 {name=l1018 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1320 830 0 0 {name=l1019 sig_type=std_logic lab=vss}
 T {hold, about 5 x the gate} 1340 740 0 0 0.2 0.2 {}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1880 830 0 0 {name=l1025 sig_type=std_logic lab=refp}
 C {lab_pin.sym} 1840 800 0 0 {name=l1026 sig_type=std_logic lab=trkb}
 C {lab_pin.sym} 1880 800 0 0 {name=l1027 sig_type=std_logic lab=vdd}
 T {track, carries mid-supply at ss_cold} 1900 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2120 800 0 0 {name=Chgrp model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2120 800 0 0 {name=Chgrp model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 0 {name=l1028 sig_type=std_logic lab=grp}
 C {lab_pin.sym} 2120 830 0 0 {name=l1029 sig_type=std_logic lab=vss}
 T {hold, about 5 x the gate} 2140 740 0 0 0.2 0.2 {}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 2680 830 0 0 {name=l1035 sig_type=std_logic lab=refn}
 C {lab_pin.sym} 2640 800 0 0 {name=l1036 sig_type=std_logic lab=trkb}
 C {lab_pin.sym} 2680 800 0 0 {name=l1037 sig_type=std_logic lab=vdd}
 T {track, carries mid-supply at ss_cold} 2700 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2920 800 0 0 {name=Chgrn model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2920 800 0 0 {name=Chgrn model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2920 770 0 0 {name=l1038 sig_type=std_logic lab=grn}
 C {lab_pin.sym} 2920 830 0 0 {name=l1039 sig_type=std_logic lab=vss}
 T {hold, about 5 x the gate} 2940 740 0 0 0.2 0.2 {}
