@@ -56,7 +56,7 @@ xcb6 csp csn cref cref l1 d1_6 d1b_6 vdd 0 cmp
 xcb7 csp csn cref cref l1 d1_7 d1b_7 vdd 0 cmp
 
 * blocks around the integrator
-xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 vdd 0 clkgen
+xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 trk1 trk1b trk2 trk2b vdd 0 clkgen
 xbias ib1 ib2 vicm vdd 0 bias
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
 + t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 0 ladder
