@@ -127,17 +127,68 @@ def first_crossing(time, values, level, after, rising=True):
     return t[k] + (t[k + 1] - t[k]) * (-v[k]) / (v[k + 1] - v[k])
 
 
-def mean_power(time, powers, start, end):
-    """Mean of the summed power traces over a window, by the trapezoid rule."""
-    if not start < end:
-        raise ValueError("power window is empty")
-    inside = (time > start) & (time < end)
-    window_time = np.concatenate(([start], time[inside], [end]))
-    total = np.zeros_like(window_time)
-    for trace in powers:
-        total += np.interp(window_time, time, trace)
-    area = float(np.sum(0.5 * (total[1:] + total[:-1]) * np.diff(window_time)))
-    return area / (end - start)
+def crossings(time, values, level, rising=True):
+    """Times of every crossing of level in one direction."""
+    v = np.asarray(values, dtype=float) - level
+    if rising:
+        hits = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        hits = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    return time[hits] + (time[hits + 1] - time[hits]) * (-v[hits]) / (v[hits + 1] - v[hits])
+
+
+def edges_near(edges, nominal, window):
+    """The one edge within +- window of each nominal time; none or two fails."""
+    found = []
+    for expected in np.atleast_1d(nominal):
+        near = edges[np.abs(edges - expected) <= window]
+        if near.size != 1:
+            raise ValueError(f"{near.size} edges within {window:.3g} s of {expected:.6g} s, expected one")
+        found.append(near[0])
+    return np.array(found)
+
+
+def clock_charges(time, current, bounds):
+    """Charge through a source in each interval between consecutive bounds.
+
+    ngspice counts a source's current into its positive terminal, so a supply that
+    delivers charge gives a negative figure here.
+    """
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("clock bounds must rise")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise ValueError("clock bounds outside the record")
+    grid = np.union1d(time[(time > bounds[0]) & (time < bounds[-1])], bounds)
+    values = np.interp(grid, time, current)
+    steps = 0.5 * (values[1:] + values[:-1]) * np.diff(grid)
+    running = np.concatenate(([0.0], np.cumsum(steps)))
+    at_bounds = running[np.searchsorted(grid, bounds)]
+    return np.diff(at_bounds)
+
+
+def clock_power(time, sources, bounds, max_current):
+    """Power delivered in each clock by sources given as (voltage, current) traces.
+
+    Each source's charge in a clock is taken times its voltage, the clock's mean.
+    A charge that is not finite, or a mean current beyond max_current, is no
+    physical reading and fails the run rather than being dropped.
+    """
+    bounds = np.asarray(bounds, dtype=float)
+    lengths = np.diff(bounds)
+    total = np.zeros(lengths.size)
+    for voltage, current in sources:
+        charge = clock_charges(time, current, bounds)
+        if not np.all(np.isfinite(charge)):
+            raise ValueError(f"charge not finite in clock {int(np.argmin(np.isfinite(charge)))}")
+        mean_current = charge / lengths
+        worst = int(np.argmax(np.abs(mean_current)))
+        if abs(mean_current[worst]) > max_current:
+            raise ValueError(f"clock {worst}: mean current {mean_current[worst]:.4g} A is beyond "
+                             f"{max_current:.3g} A, not a physical reading")
+        level = clock_charges(time, voltage, bounds) / lengths
+        total += -level * charge / lengths
+    return total
 
 
 def figure_line(name, value):

@@ -1,12 +1,16 @@
 * whole-modulator bench: sources through their impedances, the modulator, output loads
-* nrst, settle and window clocks must match benches/modulator.py
+* The clock plan (8 reset, 16 settling and 128 window clocks) is also in benches/modulator.py.
 * The run starts from zero with uic and the supply switched on in 0.1 ns: an .op of the
 * whole modulator does not converge, and a slow ramp stalls the time step while the logic
-* passes its threshold (doc/failures.md).
+* passes its threshold.
 
-* Gear with a gmin of 1e-9 S: trapezoidal integration and smaller gmin stalled the time step
-* in swboot's isolated-well diode (doc/failures.md).
-.options method=gear trtol=12 chgtol=1e-13 gmin=1e-9
+* solver
+* KLU saves a few percent of the run and keeps the codes. Gear with a gmin of 1e-9 S (1 nA at
+* 1 V, under 20 uV on an integrating node in a phase) cured an early stall in operation. The
+* stall in swboot's isolated-well diode is cured by the isolbox copy that benches/mod_dc.py
+* places ahead of the kit's libraries (benches/isolbox_sim.inc). A maximum step of 20 ns
+* instead of 5 ns saved under 2% of the Newton iterations and moved x2 by up to 0.05 FS.
+.options klu method=gear trtol=12 chgtol=1e-13 gmin=1e-9
 
 * supply and references, 10 ohm and 1 nH each
 vsup vdd 0 pwl(0 0 0.1n {vdd})
@@ -24,7 +28,7 @@ vin vin_src 0 pwl(0 0 0.1n {0.6 - 0.2*dcin})
 rin vin_src vinn 100
 
 * clock 10 MHz through 50 ohm, rising at multiples of 100 ns from 200 ns; reset released
-* mid-phase of clock 8
+* 25 ns into clock 8
 vclk clk_src 0 pulse(0 {vdd} 200n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 {vdd} 825n {vdd} 825.2n 0)
@@ -52,18 +56,21 @@ cl25 d2_5 0 10f
 cl26 d2_6 0 10f
 cl27 d2_7 0 10f
 
+* The stop time is 152 clocks and 10 ns (the last window clock's x1 and x2 are read at the
+* next p2 opening). The table keeps the raw time points, so the charge of every clock is
+* integrated over what the solver accepted.
 .control
 set num_threads=1
 save v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
-+ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn) v(vdd)
-+ v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn)
-tran 0.5n 16.8u 0 5n uic
-let ptot = -v(vdd)*i(vsup) - v(vrp_src)*i(vrp) - v(vrn_src)*i(vrn)
-meas tran pavg avg ptot from=4.0u to=16.8u
-echo "power_w $&pavg" > power.txt
-linearize v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn) v(vdd)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.p2) v(xdut.l1) v(xdut.l2)
++ v(vrefp) v(vrefn) v(vdd) v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn)
+tran 0.5n 15.21u 0 5n uic
+rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata mod.txt v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vrefp) v(vrefn) v(vdd)
+wrdata mod.txt v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
++ v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vcm) v(xdut.p2) v(xdut.l1) v(xdut.l2)
++ v(vrefp) v(vrefn) v(vdd) v(vrp_src) v(vrn_src) i(vsup) i(vrp) i(vrn)
 .endc

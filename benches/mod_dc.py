@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -11,24 +12,47 @@ import measure
 import modulator
 
 ROOT = pathlib.Path.cwd()
-LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice", "spice/stage2.spice",
-          "spice/smash_top.spice"]
+LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
+          "spice/stage2.spice", "spice/smash_top.spice"]
+PRINTED = ("err_pct", "offset_pct", "power_mw", "mean_code", "loop_breaks", "x1cm_err_mv", "x2cm_err_mv", "vcm_move_mv",
+           "vref_mv", "d2_changes", "x1_peak_fs", "x2_peak_fs")
 
 
 def spiceinit(run_dir):
+    # signoff writes its own; a run by hand gets the kit's devices here
+    if (run_dir / ".spiceinit").exists():
+        return
     osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def solver_cost(log_text):
+    """Newton iterations, accepted time points and CPU seconds from ngspice's rusage."""
+    found = {}
+    for key, pattern in (("iterations", r"^Total iterations = (\d+)"),
+                         ("accepted", r"^Accepted timepoints = (\d+)"),
+                         ("rejected", r"^Rejected timepoints = (\d+)"),
+                         ("cpu_s", r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")):
+        match = re.search(pattern, log_text, re.MULTILINE)
+        if match is None:
+            raise ValueError(f"no '{key}' in the ngspice log (rusage all)")
+        found[key] = float(match.group(1))
+    return found
+
+
 def main():
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    dcin = float(os.environ.get("SIGNOFF_DCIN", os.environ.get("MOD_DCIN", "nan")))
+    # the DC input from the command line (mod_offset) or from the row's point (mod_dc)
+    dcin = float(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DCIN", "nan"))
     if dcin != dcin:
-        sys.exit("mod_dc: no DC input (SIGNOFF_DCIN)")
+        sys.exit("mod_dc: no DC input (argument or SIGNOFF_DCIN)")
 
+    # The isolbox copy comes first, so that ngspice keeps it and ignores the kit's definitions.
+    # It cures the "timestep too small" in swboot's isolated-well diode with the circuit kept.
     deck = [f"* sagebrush-mash whole modulator, DC input {dcin:+.3f} FS",
+            f".include {ROOT / 'benches/isolbox_sim.inc'}",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     deck += [f".include {ROOT / level}" for level in LEVELS]
@@ -36,20 +60,26 @@ def main():
     (run_dir / "mod.sp").write_text("\n".join(deck) + "\n")
     spiceinit(run_dir)
 
-    for stale in ("mod.txt", "power.txt"):
-        (run_dir / stale).unlink(missing_ok=True)
+    (run_dir / "mod.txt").unlink(missing_ok=True)
     with open(run_dir / "mod.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "mod.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
     log_text = (run_dir / "mod.log").read_text()
-    if result.returncode != 0 or "failed" in log_text.lower() or "error" in log_text.lower():
+    lowered = log_text.lower()
+    if result.returncode != 0 or "timestep too small" in lowered or "error" in lowered or "failed" in lowered:
         sys.stdout.write(log_text[-3000:])
         sys.exit(f"mod_dc: ngspice failed (exit {result.returncode}), see {run_dir / 'mod.log'}")
 
     values = modulator.figures(run_dir, dcin)
-    values["power_mw"] = 1e3 * modulator.read_power(run_dir / "power.txt")
-    for name in ("err_pct", "power_mw", "mean_code", "x1cm_err_mv", "x2cm_err_mv", "vref_mv",
-                 "d2_changes", "x2_peak_fs"):
+    for name in PRINTED:
         print(measure.figure_line(name, values[name]))
+
+    # cost of the run, per clock of the whole transient
+    cost = solver_cost(log_text)
+    clocks = modulator.STOP_NS / measure.PERIOD_NS
+    print(measure.figure_line("newton_per_clock", cost["iterations"] / clocks))
+    print(measure.figure_line("points_per_clock", cost["accepted"] / clocks))
+    print(measure.figure_line("rejected_per_clock", cost["rejected"] / clocks))
+    print(measure.figure_line("cpu_min", cost["cpu_s"] / 60))
 
 
 if __name__ == "__main__":

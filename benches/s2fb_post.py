@@ -9,47 +9,73 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
+import modulator
 
-STEP_CLOCK = 13           # nstep of benches/s2fb.sp
-X1_STEP_V = 0.1           # +0.25 FS at x1, differential
-G_HALF = 3.0              # x2 held at half scale: g / 2
+STEP_CLOCK = 14           # na of benches/s2fb.sp: stage-2 code all zeros here, all ones next
 ALPHA = 0.75
 C_FEEDBACK = 0.25
-FULL_SCALE_V = 0.4
+FULL_SCALE_V = modulator.FULL_SCALE_V
 QUARTER_LSB_V = 0.25 * ALPHA * 0.25 * FULL_SCALE_V
-
-table = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "s2fb.txt"))
-time = table["time"]
-vdd = float(np.median(table["v(vdd)"]))
-q1 = table["v(q1p)"] - table["v(q1n)"]
-x2 = table["v(x2p)"] - table["v(x2n)"]
-period = measure.PERIOD_NS * 1e-9
+STROBE_LEAD_NS = 0.05
 
 
-def l1_edge(clock):
-    return measure.first_crossing(time, table["v(l1)"], vdd / 2, clock * period + 40e-9, rising=True)
+def figures(table):
+    time = table["time"]
+    vdd = float(np.median(table["v(vdd)"]))
+    clocks = np.array([STEP_CLOCK, STEP_CLOCK + 1])
+    states = np.array([STEP_CLOCK, STEP_CLOCK + 1])
+
+    # x1 and x2 settled at the end of p2, codes after their strobes
+    x_at = modulator.clock_edges(time, table["v(p2)"], vdd, states, modulator.P2_OPEN_NS, False) \
+        - modulator.X_BEFORE_EDGE_NS * 1e-9
+    t1_at = modulator.clock_edges(time, table["v(l1)"], vdd, clocks[:1], modulator.L1_NS, True) \
+        + modulator.CODE_AFTER_STROBE_NS * 1e-9
+    t2_at = modulator.clock_edges(time, table["v(l2)"], vdd, clocks, modulator.L2_NS, True) \
+        + modulator.CODE_AFTER_STROBE_NS * 1e-9
+    x1 = measure.sample(time, table["v(x1p)"] - table["v(x1n)"], x_at)
+    x2 = measure.sample(time, table["v(x2p)"] - table["v(x2n)"], x_at)
+    vref = measure.sample(time, table["v(vrefp)"] - table["v(vrefn)"], x_at)
+    t1 = measure.thermometer_counts(time, [table[f"v(d1_{k})"] for k in range(8)], t1_at, vdd)
+    t2 = measure.thermometer_counts(time, [table[f"v(d2_{k})"] for k in range(8)], t2_at, vdd)
+
+    # the stage-2 code that x2 calls for, which x2 must leave no doubt about
+    x2_loop = modulator.X2_SCALE * x2 / FULL_SCALE_V
+    if np.any(modulator.threshold_distance(x2_loop) <= modulator.QUARTER_LSB_FS):
+        raise ValueError(f"x2 of {x2_loop} FS lies within a quarter LSB of a stage-2 threshold")
+    ideal_t2 = modulator.q9_count(x2_loop)
+
+    # x2 step in clock STEP_CLOCK against g/2 (x1 - V1), at the references of that instant
+    v1 = measure.code_to_fs(t1[0]) * vref[0]
+    x2_ratio = (x2[1] - x2[0]) / (0.5 * modulator.GAIN2 * (x1[0] - v1))
+
+    # q1 just before each stage-1 strobe; the x1 part of its step is taken out at alpha,
+    # so the ratio holds the stage-2 feedback through C_v alone
+    strobes = modulator.clock_edges(time, table["v(l1)"], vdd, clocks, modulator.L1_NS, True)
+    q1 = measure.sample(time, table["v(q1p)"] - table["v(q1n)"], strobes - STROBE_LEAD_NS * 1e-9)
+    v2_step = measure.code_to_fs(ideal_t2[1]) - measure.code_to_fs(ideal_t2[0])
+    q1_ratio = (q1[1] - q1[0] - ALPHA * (x1[1] - x1[0])) / (ALPHA * C_FEEDBACK * v2_step * vref[1])
+
+    # settling of q1 from the start of the clock whose stage-2 code is all ones
+    clock_start = x_at[1]
+    last = strobes[1] - STROBE_LEAD_NS * 1e-9
+    entered = clock_start + measure.settle_time(time, table["v(q1p)"] - table["v(q1n)"], clock_start, last,
+                                                QUARTER_LSB_V)
+    return {
+        "margin_ns": (strobes[1] - entered) * 1e9,
+        "q1_step_ratio": q1_ratio,
+        "x2_step_ratio": x2_ratio,
+        "t2_step": float(t2[1] - t2[0]),
+        "t2_before": float(t2[0]),
+        "x2_before_fs": float(x2_loop[0]),
+        "x2_after_fs": float(x2_loop[1]),
+    }
 
 
-def p2_end(clock):
-    closed = measure.first_crossing(time, table["v(p2)"], vdd / 2, clock * period + 50e-9, rising=True)
-    return measure.first_crossing(time, table["v(p2)"], vdd / 2, closed + 10e-9, rising=False) - 0.2e-9
+def main():
+    table = measure.read_table(os.path.join(os.environ["SIGNOFF_DIR"], "s2fb.txt"))
+    for name, value in figures(table).items():
+        print(measure.figure_line(name, value))
 
 
-# x2 step in the p2 after x1 moved
-x2_before = measure.sample(time, x2, [p2_end(STEP_CLOCK - 1)])[0]
-x2_after = measure.sample(time, x2, [p2_end(STEP_CLOCK)])[0]
-x2_ratio = (x2_after - x2_before) / (G_HALF * X1_STEP_V)
-
-# q1 step when the stage-2 code goes from mid scale to all ones, and its settling before L1
-strobe_before = l1_edge(STEP_CLOCK)
-strobe = l1_edge(STEP_CLOCK + 1)
-q1_before = measure.sample(time, q1, [strobe_before - 0.05e-9])[0]
-q1_after = measure.sample(time, q1, [strobe - 0.05e-9])[0]
-q1_ratio = (q1_after - q1_before) / (ALPHA * C_FEEDBACK * FULL_SCALE_V)
-clock_start = (STEP_CLOCK + 1) * period
-entered = clock_start + measure.settle_time(time, q1, clock_start, strobe - 0.05e-9, QUARTER_LSB_V)
-
-print(measure.figure_line("margin_ns", (strobe - entered) * 1e9))
-print(measure.figure_line("q1_step_ratio", q1_ratio))
-print(measure.figure_line("x2_step_ratio", x2_ratio))
-print(measure.figure_line("x2_before_fs", 2 * x2_before / FULL_SCALE_V))
+if __name__ == "__main__":
+    main()

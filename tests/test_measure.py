@@ -161,23 +161,118 @@ def test_first_crossing_edges():
         measure.first_crossing(time, values, 2.0, 0.0)
 
 
-# power
+# edges
 
-def test_mean_power_of_a_window():
-    time = np.linspace(0, 10e-6, 10001)
-    supply = np.where(time < 2e-6, 5e-3, 2e-3)
-    reference = np.full_like(time, 0.1e-3)
-    assert measure.mean_power(time, [supply, reference], 4e-6, 8e-6) == pytest.approx(2.1e-3)
-    assert measure.mean_power(time, [supply], 0.0, 4e-6) == pytest.approx(3.5e-3, rel=1e-3)
+def test_crossings_both_directions():
+    time = np.linspace(0, 10, 1001)
+    values = np.sin(2 * np.pi * time / 5)  # down through 0 at 2.5 and 7.5
+    assert measure.crossings(time, values, 0.0, rising=False) == pytest.approx([2.5, 7.5], abs=1e-6)
+    assert measure.crossings(time, values, 0.5, rising=True) == pytest.approx([5 / 12, 5 + 5 / 12], abs=1e-3)
 
 
-def test_mean_power_fails_on_an_empty_window():
-    time = np.linspace(0, 1, 11)
+def test_edges_near_picks_one_edge_each():
+    edges = np.array([0.5, 100.5, 200.6])
+    assert list(measure.edges_near(edges, [0, 100, 200], 10)) == [0.5, 100.5, 200.6]
+    with pytest.raises(ValueError, match="0 edges"):
+        measure.edges_near(edges, [300], 10)
+    with pytest.raises(ValueError, match="2 edges"):
+        measure.edges_near(np.array([99.0, 101.0]), [100], 10)
+
+
+# power, charge counted over each clock
+
+def clock_grid(clocks=10, points=400):
+    return np.linspace(0, clocks * 100e-9, clocks * points + 1)
+
+
+def test_clock_charges_of_steady_and_pulsed_currents():
+    time = clock_grid()
+    bounds = np.arange(0, 11) * 100e-9
+    steady = np.full_like(time, -2e-3)
+    assert measure.clock_charges(time, steady, bounds) == pytest.approx(np.full(10, -2e-10))
+    # a 10 ns, 1 mA pulse across the boundary between clocks 3 and 4
+    pulse = np.where((time > 395e-9) & (time < 405e-9), -1e-3, 0.0)
+    charges = measure.clock_charges(time, pulse, bounds)
+    assert charges[3] == pytest.approx(-5e-12, rel=0.06)
+    assert charges[4] == pytest.approx(-5e-12, rel=0.06)
+    assert sum(charges) == pytest.approx(-1e-11, rel=0.06)
+    assert charges[0] == 0.0 and charges[9] == 0.0
+
+
+def test_clock_charges_between_time_points():
+    # bounds fall between the solver's points; the current is interpolated there
+    time = np.array([0.0, 30e-9, 130e-9, 230e-9])
+    current = np.array([0.0, 3e-3, 3e-3, 3e-3])
+    charges = measure.clock_charges(time, current, [0.0, 100e-9, 200e-9])
+    assert charges == pytest.approx([0.5 * 3e-3 * 30e-9 + 3e-3 * 70e-9, 3e-3 * 100e-9])
+
+
+def test_clock_charges_refuse_bounds_outside_or_unordered():
+    time = clock_grid(2)
     with pytest.raises(ValueError):
-        measure.mean_power(time, [time], 0.5, 0.5)
+        measure.clock_charges(time, np.zeros_like(time), [0.0, 300e-9])
+    with pytest.raises(ValueError):
+        measure.clock_charges(time, np.zeros_like(time), [100e-9, 0.0])
+
+
+def sources(time, supply=-1e-3, vdd=1.2):
+    return [(np.full_like(time, vdd), np.full_like(time, supply)),
+            (np.full_like(time, 0.8), np.full_like(time, -20e-6)),
+            (np.full_like(time, 0.4), np.full_like(time, 20e-6))]
+
+
+def test_clock_power_known_answer():
+    time = clock_grid()
+    bounds = np.arange(0, 11) * 100e-9
+    power = measure.clock_power(time, sources(time), bounds, 20e-3)
+    # 1.2 mW from the supply, 16 uW from vrefp, 8 uW returned into vrefn
+    assert power == pytest.approx(np.full(10, 1.2e-3 + 16e-6 - 8e-6))
+
+
+def test_clock_power_uses_each_source_voltage():
+    time = clock_grid()
+    bounds = np.arange(0, 11) * 100e-9
+    assert measure.clock_power(time, sources(time, vdd=1.08), bounds, 20e-3)[0] == pytest.approx(
+        1.08e-3 + 8e-6)
+
+
+@pytest.mark.parametrize("clock", [0, 9])
+def test_clock_power_refuses_a_spike(clock):
+    # one unconverged point carrying 1e6 A, in the first or the last clock
+    time = clock_grid()
+    bounds = np.arange(0, 11) * 100e-9
+    supply = np.full_like(time, -1e-3)
+    supply[clock * 400 + 200] = -1e6
+    with pytest.raises(ValueError, match=f"clock {clock}"):
+        measure.clock_power(time, [(np.full_like(time, 1.2), supply)], bounds, 20e-3)
+
+
+def test_clock_power_refuses_a_non_finite_charge():
+    time = clock_grid()
+    supply = np.full_like(time, -1e-3)
+    supply[1000] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        measure.clock_power(time, [(np.full_like(time, 1.2), supply)], np.arange(0, 11) * 100e-9, 20e-3)
+
+
+def test_clock_power_bound_is_on_the_mean_current():
+    time = clock_grid()
+    bounds = np.arange(0, 11) * 100e-9
+    supply = np.full_like(time, -19e-3)
+    assert measure.clock_power(time, [(np.full_like(time, 1.2), supply)], bounds, 20e-3)[0] == \
+        pytest.approx(22.8e-3)
+    with pytest.raises(ValueError):
+        measure.clock_power(time, [(np.full_like(time, 1.2), supply * 1.1)], bounds, 20e-3)
 
 
 def test_figure_line():
     assert measure.figure_line("err_pct", 0.125) == "err_pct = 0.125"
     with pytest.raises(ValueError):
         measure.figure_line("err_pct", float("nan"))
+
+
+def test_clock_power_over_unequal_clocks():
+    time = clock_grid(3)
+    supply = np.where(time > 150e-9, -2e-3, -1e-3)
+    power = measure.clock_power(time, [(np.full_like(time, 1.0), supply)], [0.0, 100e-9, 300e-9], 20e-3)
+    assert power == pytest.approx([1e-3, 1.75e-3], rel=1e-3)
