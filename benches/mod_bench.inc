@@ -5,11 +5,11 @@
 * passes its threshold.
 
 * solver
-* KLU saves a few percent of the run and keeps the codes. Gear with a gmin of 1e-9 S (1 nA at
-* 1 V, under 20 uV on an integrating node in a phase) cured an early stall in operation. The
-* stall in swboot's isolated-well diode is cured by the isolbox copy that benches/mod_dc.py
-* places ahead of the kit's libraries (benches/isolbox_sim.inc). A maximum step of 20 ns
-* instead of 5 ns saved under 2% of the Newton iterations and moved x2 by up to 0.05 FS.
+* KLU and Gear with a gmin of 1e-9 S (1 nA at 1 V, under 20 uV on an integrating node in a
+* phase). The time step can still collapse in swboot's isolated-well diode (isolbox) at a clock
+* edge, and the run then fails with "timestep too small". A maximum step of 20 ns, a copy of the
+* isolbox without its diodes' series resistors, itl4=100, rshunt=1e9 and a clock without
+* breakpoints each stalled in a case (corner and input) that this setting runs through.
 .options klu method=gear trtol=12 chgtol=1e-13 gmin=1e-9
 
 * supply and references, 10 ohm and 1 nH each

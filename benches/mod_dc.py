@@ -49,10 +49,7 @@ def main():
     if dcin != dcin:
         sys.exit("mod_dc: no DC input (argument or SIGNOFF_DCIN)")
 
-    # The isolbox copy comes first, so that ngspice keeps it and ignores the kit's definitions.
-    # It cures the "timestep too small" in swboot's isolated-well diode with the circuit kept.
     deck = [f"* sagebrush-mash whole modulator, DC input {dcin:+.3f} FS",
-            f".include {ROOT / 'benches/isolbox_sim.inc'}",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}"]
     deck += [f".include {ROOT / level}" for level in LEVELS]
