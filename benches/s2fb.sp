@@ -16,20 +16,21 @@
 .param na={nrst + 6}
 .options klu method=gear gmin=1e-9
 
-* supply and references through their source impedances, ramped from zero (no DC path
-* on the summing nodes)
-vsup vdd 0 pwl(0 0 100n {vdd})
-vrp vrp_src 0 pwl(0 0 100n 0.8)
+* supply and references through their source impedances, switched on in 0.1 ns from zero (no
+* DC path on the summing nodes); a 100 ns ramp stalled the time step at ss_cold in swboot's
+* isolated-well diode as the logic passed its threshold
+vsup vdd 0 pwl(0 0 0.1n {vdd})
+vrp vrp_src 0 pwl(0 0 0.1n 0.8)
 rrp vrp_src vrp_mid 10
 lrp vrp_mid vrefp 1n
-vrn vrn_src 0 pwl(0 0 100n 0.4)
+vrn vrn_src 0 pwl(0 0 0.1n 0.4)
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
 
 * zero input, 100 ohm per side
-vip vip_src 0 pwl(0 0 100n 0.6)
+vip vip_src 0 pwl(0 0 0.1n 0.6)
 rip vip_src vinp 100
-vin vin_src 0 pwl(0 0 100n 0.6)
+vin vin_src 0 pwl(0 0 0.1n 0.6)
 rin vin_src vinn 100
 
 * clock and reset
@@ -42,15 +43,15 @@ xinv rst rstb vdd 0 inv
 * stage-1 code, changing 50.5 ns into each clock like the latch
 .param te={50.5n}
 .param tr={0.2n}
-vone one_src 0 pwl(0 0 100n {vdd})
+vone one_src 0 pwl(0 0 0.1n {vdd})
 vzero zero_src 0 0
 * d1_2 is low in clock na (code 2)
-vc2 c2_src 0 pwl(0 0 100n {vdd} {na*100n + te} {vdd} {na*100n + te + tr} 0
+vc2 c2_src 0 pwl(0 0 0.1n {vdd} {na*100n + te} {vdd} {na*100n + te + tr} 0
 + {(na+1)*100n + te} 0 {(na+1)*100n + te + tr} {vdd})
 vb2 b2_src 0 pwl(0 0 {na*100n + te} 0 {na*100n + te + tr} {vdd}
 + {(na+1)*100n + te} {vdd} {(na+1)*100n + te + tr} 0)
 * d1_3 is low in clocks na-1 and na (codes 3 and 2)
-vc3 c3_src 0 pwl(0 0 100n {vdd} {(na-1)*100n + te} {vdd} {(na-1)*100n + te + tr} 0
+vc3 c3_src 0 pwl(0 0 0.1n {vdd} {(na-1)*100n + te} {vdd} {(na-1)*100n + te + tr} 0
 + {(na+1)*100n + te} 0 {(na+1)*100n + te + tr} {vdd})
 vb3 b3_src 0 pwl(0 0 {(na-1)*100n + te} 0 {(na-1)*100n + te + tr} {vdd}
 + {(na+1)*100n + te} {vdd} {(na+1)*100n + te + tr} 0)
@@ -58,12 +59,12 @@ vb3 b3_src 0 pwl(0 0 {(na-1)*100n + te} 0 {(na-1)*100n + te + tr} {vdd}
 vc4 c4_src 0 pwl(0 0 {(na-2)*100n + te} 0 {(na-2)*100n + te + tr} {vdd}
 + {(na-1)*100n + te} {vdd} {(na-1)*100n + te + tr} 0
 + {(na+1)*100n + te} 0 {(na+1)*100n + te + tr} {vdd})
-vb4 b4_src 0 pwl(0 0 100n {vdd} {(na-2)*100n + te} {vdd} {(na-2)*100n + te + tr} 0
+vb4 b4_src 0 pwl(0 0 0.1n {vdd} {(na-2)*100n + te} {vdd} {(na-2)*100n + te + tr} 0
 + {(na-1)*100n + te} 0 {(na-1)*100n + te + tr} {vdd}
 + {(na+1)*100n + te} {vdd} {(na+1)*100n + te + tr} 0)
 * d1_5 is high in clock na+1 (code 6)
 vc5 c5_src 0 pwl(0 0 {(na+1)*100n + te} 0 {(na+1)*100n + te + tr} {vdd})
-vb5 b5_src 0 pwl(0 0 100n {vdd} {(na+1)*100n + te} {vdd} {(na+1)*100n + te + tr} 0)
+vb5 b5_src 0 pwl(0 0 0.1n {vdd} {(na+1)*100n + te} {vdd} {(na+1)*100n + te + tr} 0)
 rd0 one_src d1_0 50
 rd1 one_src d1_1 50
 rd2 c2_src d1_2 50
