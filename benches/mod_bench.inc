@@ -6,10 +6,10 @@
 
 * solver
 * KLU and Gear with a gmin of 1e-9 S (1 nA at 1 V, under 20 uV on an integrating node in a
-* phase). The time step can still collapse in swboot's isolated-well diode (isolbox) at a clock
-* edge, and the run then fails with "timestep too small". A maximum step of 20 ns, a copy of the
-* isolbox without its diodes' series resistors, itl4=100, rshunt=1e9 and a clock without
-* breakpoints each stalled in a case (corner and input) that this setting runs through.
+* phase). At ff_cold the time step still collapses in swboot's isolated-well diode (isolbox) on
+* a rising clock edge, and the run fails with "timestep too small" (3.2 us at +0.5 FS). A maximum
+* step of 20 ns, a copy of the isolbox without its diodes' series resistors, itl4=100,
+* rshunt=1e9 and a clock without breakpoints did not cure it in short runs.
 .options klu method=gear trtol=12 chgtol=1e-13 gmin=1e-9
 
 * supply and references, 10 ohm and 1 nH each
