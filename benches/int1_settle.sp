@@ -46,14 +46,14 @@ rrb rb_src cref 100
 rlo lo_src clo 100
 rsp sp_src csp 100
 rsn sn_src csn 100
-xcb0 chi clo cref cref l1 d1_0 d1b_0 vdd 0 cmp
-xcb1 chi clo cref cref l1 d1_1 d1b_1 vdd 0 cmp
-xcb2 chi clo cref cref l1 d1_2 d1b_2 vdd 0 cmp
-xcb3 chi clo cref cref l1 d1_3 d1b_3 vdd 0 cmp
-xcb4 csp csn cref cref l1 d1_4 d1b_4 vdd 0 cmp
-xcb5 csp csn cref cref l1 d1_5 d1b_5 vdd 0 cmp
-xcb6 csp csn cref cref l1 d1_6 d1b_6 vdd 0 cmp
-xcb7 csp csn cref cref l1 d1_7 d1b_7 vdd 0 cmp
+xcb0 chi clo cref cref l1 d1_0 d1b_0 trk1 trk1b vdd 0 cmp
+xcb1 chi clo cref cref l1 d1_1 d1b_1 trk1 trk1b vdd 0 cmp
+xcb2 chi clo cref cref l1 d1_2 d1b_2 trk1 trk1b vdd 0 cmp
+xcb3 chi clo cref cref l1 d1_3 d1b_3 trk1 trk1b vdd 0 cmp
+xcb4 csp csn cref cref l1 d1_4 d1b_4 trk1 trk1b vdd 0 cmp
+xcb5 csp csn cref cref l1 d1_5 d1b_5 trk1 trk1b vdd 0 cmp
+xcb6 csp csn cref cref l1 d1_6 d1b_6 trk1 trk1b vdd 0 cmp
+xcb7 csp csn cref cref l1 d1_7 d1b_7 trk1 trk1b vdd 0 cmp
 
 * blocks around the integrator
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 trk1 trk1b trk2 trk2b vdd 0 clkgen
@@ -69,11 +69,11 @@ xint vinp vinn vicm vcm x1p x1n rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_
 * The quantizer's own code (dq) is left unconnected, so the loop stays open.
 xq1 q1p q1n x1p x1n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
 + dq_0 dq_1 dq_2 dq_3 dq_4 dq_5 dq_6 dq_7 dqb_0 dqb_1 dqb_2 dqb_3 dqb_4 dqb_5 dqb_6 dqb_7
-+ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 vdd 0 quant1
++ t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7 vcm vrefp vrefn p1 p1b p2 p2b p2d p2db l1 trk1 trk1b vdd 0 quant1
 xs2 x1p x1n vicm vcm x2p x2n rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7
 + d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
 + t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7
-+ p1 p1b p1d p1db p2 p2b p2d p2db l2 rst rstb ib2 vdd 0 stage2
++ p1 p1b p1d p1db p2 p2b p2d p2db l2 rst rstb ib2 trk2 trk2b vdd 0 stage2
 
 * wire loads of the shared nets, as in smash_top
 xwrp vrefp 0 cparasitic c=50f
