@@ -32,7 +32,7 @@ def clock_mean(time, values, clock):
     """Mean of a trace over one whole clock period."""
     start = clock * measure.PERIOD_NS * 1e-9
     end = start + measure.PERIOD_NS * 1e-9
-    return measure.mean_power(time, [values], start, end)
+    return measure.window_mean(time, values, start, end)
 
 
 def figures(table, reset_clock=RESET_CLOCK, step_clock=None):
