@@ -12,7 +12,7 @@ import measure
 import modulator
 
 STEP_CLOCK = 14           # na of benches/s2fb.sp: stage-2 code all zeros here, all ones next
-ALPHA = 0.75
+ALPHA = 0.5             # q1 attenuation C_x / C_total with the comparators' hold capacitors
 C_FEEDBACK = 0.25
 FULL_SCALE_V = modulator.FULL_SCALE_V
 QUARTER_LSB_V = 0.25 * ALPHA * 0.25 * FULL_SCALE_V

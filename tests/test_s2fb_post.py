@@ -14,9 +14,9 @@ import synthetic
 L1_EDGE_NS = synthetic.L1_RISE + 0.05
 
 
-def expected_margin(tau_ns, band_v=0.01875, start_ns=5.0):
+def expected_margin(tau_ns, band_v=0.0125, start_ns=5.0):
     # the band is taken about the value just before the strobe
-    final = 0.75 * (0.5 + 0.25) * 0.4
+    final = 0.5 * (0.5 + 0.25) * 0.4
     rest = math.exp(-(L1_EDGE_NS - 0.1 - start_ns) / tau_ns)
     return L1_EDGE_NS - (start_ns - tau_ns * math.log(band_v / final + rest))
 
@@ -43,7 +43,7 @@ def test_margin_is_a_quarter_lsb_band(tau_ns):
     values = s2fb_post.figures(synthetic.s2fb_table(tau_ns=tau_ns))
     assert values["margin_ns"] == pytest.approx(expected_margin(tau_ns), abs=0.1)
     # twice the band would read a margin longer by tau ln 2
-    assert abs(values["margin_ns"] - expected_margin(tau_ns, 2 * 0.01875)) > 0.5 * tau_ns * math.log(2)
+    assert abs(values["margin_ns"] - expected_margin(tau_ns, 2 * 0.0125)) > 0.5 * tau_ns * math.log(2)
 
 
 def test_margin_of_a_late_feedback():

@@ -139,7 +139,7 @@ def write_table(path, table, rows=None):
             handle.write(" " + " ".join(f"{value:.15e}" for value in row) + "\n")
 
 
-def s2fb_table(q1_gain=1.0, x2_gain=1.0, tau_ns=4.0, start_ns=5.0, alpha=0.75, stop_ns=1560.0):
+def s2fb_table(q1_gain=1.0, x2_gain=1.0, tau_ns=4.0, start_ns=5.0, alpha=0.5, stop_ns=1560.0):
     """A table as benches/s2fb.sp writes it: codes 5, 3, 2, 6 in clocks 12 to 15.
 
     q1_gain scales the stage-2 part of q1 and x2_gain the x2 steps, against the ideal.
