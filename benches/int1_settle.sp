@@ -42,10 +42,10 @@ vsp sp_src 0 pwl(0 0 100n 0.55 {nstep*100n + 10n} 0.55 {nstep*100n + 10.2n} 0.65
 vsn sn_src 0 pwl(0 0 100n 0.65 {nstep*100n + 10n} 0.65 {nstep*100n + 10.2n} 0.55)
 vrb rb_src 0 pwl(0 0 100n 0.6)
 rhi hi_src chi 100
-rrb rb_src cref 100
 rlo lo_src clo 100
 rsp sp_src csp 100
 rsn sn_src csn 100
+rrb rb_src cref 100
 xcb0 chi clo cref cref l1 d1_0 d1b_0 vdd 0 cmp
 xcb1 chi clo cref cref l1 d1_1 d1b_1 vdd 0 cmp
 xcb2 chi clo cref cref l1 d1_2 d1b_2 vdd 0 cmp
