@@ -20,7 +20,8 @@ netlist: $(NETLISTS) build/int1/int1.spice
 # the first integrator with every leaf cell it uses, for its own configuration
 build/int1/int1.spice: spice/int1.spice $(NETLISTS)
 	@mkdir -p build/int1
-	cat $(NETLISTS) spice/int1.spice > $@
+	cat build/xschem/ota1.spice build/xschem/swboot.spice build/xschem/swn.spice \
+	  build/xschem/swtg.spice spice/int1.spice > $@
 
 # One xschem run a cell. xschem exits 0 on most errors, so an empty or
 # missing subcircuit fails the rule instead.

@@ -5,12 +5,14 @@
 * passes its threshold.
 
 * solver
-* KLU and Gear with a gmin of 1e-9 S (1 nA at 1 V, under 20 uV on an integrating node in a
-* phase). At ff_cold the time step still collapses in swboot's isolated-well diode (isolbox) on
-* a rising clock edge, and the run fails with "timestep too small" (3.2 us at +0.5 FS). A maximum
-* step of 20 ns, a copy of the isolbox without its diodes' series resistors, itl4=100,
-* rshunt=1e9 and a clock without breakpoints did not cure it in short runs.
-.options klu method=gear trtol=12 chgtol=1e-13 gmin=1e-9
+* KLU saves a few percent of the run and keeps the codes. Gear with a gmin of 1e-9 S (1 nA at
+* 1 V, under 20 uV on an integrating node in a phase) cured an early stall in operation. The
+* ff_cold runs stalled at a rising clock edge (3.2 us) with the default absolute tolerances;
+* abstol 1e-10 A and vntol 10 uV ran the same case through. Both stay far below what a
+* 128-clock mean can see: 100 pA for 50 ns is 1.5 uV on a summing node, and 10 uV is 0.0025%
+* of full scale. A maximum step of 20 ns instead of 5 ns saved under 2% of the Newton
+* iterations and moved x2 by up to 0.05 FS.
+.options klu method=gear trtol=12 chgtol=1e-13 gmin=1e-9 abstol=1e-10 vntol=1e-5
 
 * supply and references, 10 ohm and 1 nH each
 vsup vdd 0 pwl(0 0 0.1n {vdd})

@@ -24,11 +24,15 @@ xcin6 inp x1n cap_cmim w=20u l=20u
 xcip7 inn x1p cap_cmim w=20u l=20u
 xcin7 inp x1n cap_cmim w=20u l=20u
 
-* top plates: vicm in p1, summing nodes in p2
-xtp1p tpp vicm p1 vss swn m=2
-xtp1n tpn vicm p1 vss swn m=2
-xtp2p tpp inn p2 vss swn m=2
-xtp2n tpn inp p2 vss swn m=2
+* top plates: vicm in p1, summing nodes in p2, two unit switches each
+xtp1pa tpp vicm p1 vss swn
+xtp1pb tpp vicm p1 vss swn
+xtp1na tpn vicm p1 vss swn
+xtp1nb tpn vicm p1 vss swn
+xtp2pa tpp inn p2 vss swn
+xtp2pb tpp inn p2 vss swn
+xtp2na tpn inp p2 vss swn
+xtp2nb tpn inp p2 vss swn
 
 * reset: differential shorts keep each capacitor's common-mode charge
 xrso x1p x1n rst rstb vdd vss swtg

@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor cut, with its cause and the fix.
+Each entry is a failure met while building the modulator, with its cause and the fix. The entries
+under "Second cut" come from closing the corners.
 
 ## Whole modulator
 
@@ -191,3 +192,86 @@ the sink's drain-source voltage stays within 15 mV of its gate-source voltage at
 **int1_settle's operating point was fragile.** The summing nodes have no DC path, and a change of
 the ladder netlist made the operating point fail at ss_cold. int1_settle and s2fb now start from
 zero with `uic` and a 100 ns supply ramp, like the whole-modulator benches.
+
+## Second cut: comparators and quantizers
+
+**A sampled front end with series input capacitors was too slow at ss_cold.** The first isolation
+stage put a MIM capacitor in series with each gate of one PMOS pair and moved the bottom plates from
+q1 to the taps just before the strobe. With both plates floating at the strobe, the gates followed
+the rising tail by about 0.2 V and the decision took 3.3 ns even at tt. With the bottom plates on
+the taps it took 1.6 ns at tt but 3.0 ns at ss_cold (limit 2 ns), with -9.5 mV of hysteresis and an
+offset sigma near 6.8 mV. A transmission gate passing 0.6 V at 1.08 V and -40 C is about 300 kOhm
+at 1/2 um, and here the plates had to settle in under a nanosecond. Larger switches (up to 4/8 um)
+gave 3.1 ns. The design was dropped for a track-and-hold in front of the unchanged StrongARM, where
+the mid-supply switches track for tens of nanoseconds and only open quickly.
+
+**The track-and-hold showed -10.3 mV of hysteresis at ss_cold.** A 0.5/2 um track switch has a time
+constant of about 8.5 ns on the 200 fF hold capacitor there, and the bench tracked for only 16 ns,
+so part of the previous decision stayed on the gates. The switches are now 1/4 um and the bench
+tracks for 44 ns, as the modulator does, which gives 0.07 mV.
+
+**l1 had to become a pulse.** With l1 high for the whole low half of the clock, the comparator reset
+would have fallen on q1 after the track switches closed. l1 now ends when p2 closes, and trk1
+closes about 2 ns later, so the comparator tails recover first. trk2 closes likewise after l2 falls.
+
+**clkgen_timing ran for over 8 CPU minutes.** `tran 10p` without a maximum step ran at 10 ps steps
+through a bench of 16 separate comparators. A 0.2 ns maximum step and load instances multiplied
+with `m` bring it to 37 s. An earlier version that loaded the phases with the whole quantizers and
+integrators did not finish in 12 CPU minutes.
+
+**quant1_tp's operating point failed once clkgen was in the bench** ("timestep too small" behind the
+reference inductor). The bench now starts with `uic`, a 1 ns supply ramp and `.ic` on the ladder,
+because without the `.ic` vcm started 20 mV low and took several clocks to recover.
+
+**vcm moved 45 mV within a clock.** About 20 large transmission gates on vcm injected roughly
+0.1 pC at each p2 and p2d edge into 3 pF behind the ladder's 11 kOhm. Small gates on the C_v plates,
+both ladder midpoints on vcm and 15 pF of decoupling brought tt to 26 mV. The slow corners stay near
+45 mV and the row is still open.
+
+**alpha came out at 0.491 with 11.5 um hold capacitors** and the transition points moved outward by
+up to 0.22 LSB. Hold capacitors of 11.2 um give 0.499, so no trim capacitor is placed.
+
+## Second cut: bias and amplifiers
+
+**int1 settled in 45 ns at ss_cold.** The PTAT bias fell to 63% of typical and the sink carried only
+5/6 of the tail, so the fold-node cascode turned off while x1 slewed. The bias now adds a
+threshold-referenced share (81% of typical at ss_cold), and the PMOS branches carry 2/3 of the tail,
+so the sink carries 7/6 of it.
+
+**The new threshold core started at 180 uA.** Its first kick pulled the mirror diode to ground, the
+follower's drain stayed low and the start-up never released. The kick now lifts the core through a
+follower from the start-up node, which falls only when both cores run.
+
+**More branch current alone made ss_hot slower (36.6 to 42 ns).** The slow part was a tail with a
+time constant of about 4.5 ns on the rising output, not a slew limit. A wider, shorter input pair
+(42 to 35.5 ns), halved CMFB capacitors, a fixed part of the sink outside the CMFB's reach and a
+smaller cascode-bias resistor (32.7 to 31.1 ns) brought it in.
+
+**A sink that was 6/7 fixed left OTA1's output common mode 13 mV low at ss_cold.** Four CMFB fingers
+needed cmctl far from vbn. A split of 20 fixed and 8 CMFB fingers gives -7.9 mV.
+
+**The settling bench's comparator bank swung vcm by 50 mV** while it took vcm as its reference. Its
+references now come from the bench.
+
+**The bootstrap still sees 1.328 V at ff_cold.** At each rising ck the falling ckb (through M18) and
+the falling ckbd ramp (through M3's gate) pull x to -8 mV and bot to -8 mV while ck sits at 1.32 V.
+A charge-cancelling dummy on bot, a narrower M18 and M18 on the delayed ckbd gave 1.327, 1.328 and
+1.332 V. The row stays open.
+
+## Second cut: stage-2 and whole-modulator benches
+
+**The stage-2 code was 1.5 times too coarse in the whole loop before the track-and-hold.** At the
+l2 strobe the bare comparators pulled x2 towards zero (from -1.02 to -0.78 FS) and its common mode
+down 140 mV, so at tt and +0.3 FS 50 of 76 clear clocks broke T2 = Q9(x2).
+
+**s2fb stalled at ss_cold at 104 ns** during its 100 ns supply ramp, in swboot's isolated-well
+diode. It now switches the supply on in 0.1 ns, as the modulator bench does.
+
+**The ff_cold whole-modulator run still stalls at 3.2 us** on a rising clock edge, always naming the
+positive-input bootstrap's well diode. KLU, a simulation copy of the isolbox without its series
+resistors (alone, with itl4 = 100, with rshunt = 1e9), a clock without breakpoints, a 20 ns maximum
+step and reltol 1e-4 all stalled between 0.2 and 3.2 us. With swboot's nodes saved, the switch was
+settled and off at that instant.
+
+**The power of one run read 5e15 mW.** Power is now the charge of each source counted over each
+clock, and a clock with a non-finite charge or an impossible mean fails the run.
