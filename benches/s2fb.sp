@@ -115,14 +115,14 @@ xwic vicm 0 cparasitic c=30f
 
 .control
 set num_threads=1
-save v(q1p) v(q1n) v(x1p) v(x1n) v(x2p) v(x2n) v(vrefp) v(vrefn) v(p2) v(l1) v(l2) v(vdd)
+save v(q1p) v(q1n) v(x1p) v(x1n) v(x2p) v(x2n) v(vrefp) v(vrefn) v(p2) v(l1) v(l2) v(trk1) v(vdd)
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
 tran 0.1n 1.56u 0 1n uic
 rusage all
 set wr_vecnames
 set wr_singlescale
-wrdata s2fb.txt v(q1p) v(q1n) v(x1p) v(x1n) v(x2p) v(x2n) v(vrefp) v(vrefn) v(p2) v(l1) v(l2) v(vdd)
+wrdata s2fb.txt v(q1p) v(q1n) v(x1p) v(x1n) v(x2p) v(x2n) v(vrefp) v(vrefn) v(p2) v(l1) v(l2) v(trk1) v(vdd)
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
 .endc

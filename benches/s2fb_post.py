@@ -48,20 +48,24 @@ def figures(table):
     v1 = measure.code_to_fs(t1[0]) * vref[0]
     x2_ratio = (x2[1] - x2[0]) / (0.5 * modulator.GAIN2 * (x1[0] - v1))
 
-    # q1 just before each stage-1 strobe; the x1 part of its step is taken out at alpha,
-    # so the ratio holds the stage-2 feedback through C_v alone
+    # q1 as the comparators hold it, when trk1 opens ahead of each stage-1 strobe; the step
+    # of the opening switches lands on q1 after that and is not seen by the decision. The x1
+    # part of the q1 step is taken out at alpha, so the ratio holds the feedback through C_v.
     strobes = modulator.clock_edges(time, table["v(l1)"], vdd, clocks, modulator.L1_NS, True)
-    q1 = measure.sample(time, table["v(q1p)"] - table["v(q1n)"], strobes - STROBE_LEAD_NS * 1e-9)
+    holds = modulator.clock_edges(time, table["v(trk1)"], vdd, clocks, modulator.L1_NS, False)
+    if np.any(holds > strobes):
+        raise ValueError("trk1 opens after l1 rises")
+    q1 = measure.sample(time, table["v(q1p)"] - table["v(q1n)"], holds - STROBE_LEAD_NS * 1e-9)
     v2_step = measure.code_to_fs(ideal_t2[1]) - measure.code_to_fs(ideal_t2[0])
     q1_ratio = (q1[1] - q1[0] - ALPHA * (x1[1] - x1[0])) / (ALPHA * C_FEEDBACK * v2_step * vref[1])
 
     # settling of q1 from the start of the clock whose stage-2 code is all ones
     clock_start = x_at[1]
-    last = strobes[1] - STROBE_LEAD_NS * 1e-9
+    last = holds[1] - STROBE_LEAD_NS * 1e-9
     entered = clock_start + measure.settle_time(time, table["v(q1p)"] - table["v(q1n)"], clock_start, last,
                                                 QUARTER_LSB_V)
     return {
-        "margin_ns": (strobes[1] - entered) * 1e9,
+        "margin_ns": (holds[1] - entered) * 1e9,
         "q1_step_ratio": q1_ratio,
         "x2_step_ratio": x2_ratio,
         "t2_step": float(t2[1] - t2[0]),

@@ -11,14 +11,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent / "cases"))
 
 import synthetic
 
-L1_EDGE_NS = synthetic.L1_RISE + 0.05
+HOLD_NS = synthetic.TRK1_OPEN + 0.05
 
 
 def expected_margin(tau_ns, band_v=0.0125, start_ns=5.0):
     # the band is taken about the value just before the strobe
     final = 0.5 * (0.5 + 0.25) * 0.4
-    rest = math.exp(-(L1_EDGE_NS - 0.1 - start_ns) / tau_ns)
-    return L1_EDGE_NS - (start_ns - tau_ns * math.log(band_v / final + rest))
+    rest = math.exp(-(HOLD_NS - 0.1 - start_ns) / tau_ns)
+    return HOLD_NS - (start_ns - tau_ns * math.log(band_v / final + rest))
 
 
 def test_ideal_steps():
@@ -99,5 +99,23 @@ def test_missing_column_fails():
 
 def test_short_record_fails():
     table = synthetic.s2fb_table(stop_ns=1540.0)
+    with pytest.raises(ValueError):
+        s2fb_post.figures(table)
+
+
+def test_a_step_after_the_hold_is_not_seen():
+    table = synthetic.s2fb_table()
+    clean = s2fb_post.figures(table)
+    after = (table["time"] > (15 * 100 + synthetic.TRK1_OPEN + 0.3) * 1e-9) & \
+        (table["time"] < (15 * 100 + synthetic.L1_RISE + 0.5) * 1e-9)
+    table["v(q1p)"] = table["v(q1p)"] + np.where(after, 0.02, 0.0)
+    kicked = s2fb_post.figures(table)
+    assert kicked["margin_ns"] == pytest.approx(clean["margin_ns"], abs=0.01)
+    assert kicked["q1_step_ratio"] == pytest.approx(clean["q1_step_ratio"], abs=1e-6)
+
+
+def test_a_hold_after_the_strobe_fails():
+    table = synthetic.s2fb_table()
+    table["v(trk1)"] = np.roll(table["v(trk1)"], int(1.0 / synthetic.STEP_NS))
     with pytest.raises(ValueError):
         s2fb_post.figures(table)

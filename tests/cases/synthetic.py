@@ -13,6 +13,8 @@ P2_RISE = 53.0
 L2_RISE = 1.5
 L2_FALL = 50.0
 L1_RISE = 50.5
+TRK1_OPEN = 50.1
+TRK1_CLOSE = 55.0
 L1_FALL = 99.0
 T2_CHANGE = 3.0
 T1_CHANGE = 51.0
@@ -173,6 +175,7 @@ def s2fb_table(q1_gain=1.0, x2_gain=1.0, tau_ns=4.0, start_ns=5.0, alpha=0.5, st
     table["v(p2)"] = VDD - pulse_train(time, running, P2_FALL, P2_RISE)
     table["v(l1)"] = pulse_train(time, running, L1_RISE, L1_FALL)
     table["v(l2)"] = pulse_train(time, running, L2_RISE, L2_FALL)
+    table["v(trk1)"] = VDD - pulse_train(time, running, TRK1_OPEN, TRK1_CLOSE)
     table["v(vdd)"] = np.full_like(time, VDD)
     table.update(code_bits(time, first - 1, np.concatenate(([4], t1)), T1_CHANGE, "d1"))
     table.update(code_bits(time, first - 1, np.concatenate(([4], t2)), T2_CHANGE, "d2"))
