@@ -47,15 +47,16 @@ mod-dc: netlist
 CROSS_BENCHES := ota1_ac ota2_ac int1_settle bias_startup s2fb cmp_offset quant1_tp quant2_tp \
                  clkgen_timing swboot_stress
 CROSS_CORNERS := ff_hot_low ss_cold_bcs ff_cold_wcs
+comma := ,
+space := $(subst ,, )
 
 crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
 	python3 doc/crossings_table.py build/crossings doc/crossings.md
 
 build/crossings/%.done: netlist
 	@mkdir -p build/crossings
-	for corner in $(CROSS_CORNERS); do \
-	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1 || true; \
-	done
+	signoff sim benches/crossings.toml $* --corner $(subst $(space),$(comma),$(CROSS_CORNERS)) \
+	  --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
 	touch $@
 
 clean:
