@@ -36,8 +36,9 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - critical
      - An ``.op`` leaves the switched-capacitor CMFB open, so gain and phase margin are taken at
        a wrong bias, and ``mod_dc`` inherits a rail state.
-     - The OTA benches settle the operating point with a clocked transient first. RST precharges
-       the CMFB capacitors, and the window opens 32 clocks after RST.
+     - The OTA benches settle the operating point with a clocked transient first. The clocked
+       CMFB settles the common mode during reset, and the window opens 16 clocks after RST
+       (the plan's 32 clocks were cut to keep the run within its CPU budget, DR-27).
      - ``ota1_ac`` and ``ota2_ac`` row ``cm_err``; ``mod_dc`` prints ``x1cm_err_mv`` and
        ``x2cm_err_mv`` at the window start.
    * - DR-4
@@ -55,7 +56,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
    * - DR-6
      - major
      - Eight StrongARMs take 75 to 110 fF of gate charge from the floating q1 at L1.
-     - C_x of 1.2 pF, so q1's total is at least 10 times the summed gate capacitance.
+     - C_x of 2.4 pF. Since the second cut the gates sit behind a track-and-hold and no longer
+       draw from q1 at L1 (DR-13).
      - ``quant1_tp`` rows on the transition points and on the q1 common mode at L1.
    * - DR-7
      - major
@@ -63,8 +65,9 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        passes every locked transistor row.
      - Own rows: an off-level DC point at +0.3 FS, and the sign and size of the q1 and x2 steps.
        The reversed stage-2 output is planted as a fault.
-     - ``mod_dc_off`` (stage-2 code activity and mean code), ``s2fb`` step rows, the
-       ``[[fault]]`` on ``quant2``. Holding +0.3 FS against the model is pending with the model.
+     - ``mod_dc`` at +0.3 FS (``dc_off_level``, ``dc_off_stage2``, ``dc_off_loop``), ``s2fb``
+       step rows, the faults ``reversed_stage2`` and ``swapped_x2``. Holding +0.3 FS against the
+       model is pending with the model.
    * - DR-8
      - major
      - A 100 uA ladder through the bench's 10 ohm moves each reference by 1 mV.
@@ -74,8 +77,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
    * - DR-9
      - major
      - Eleven whole-modulator runs at 12 to 25 minutes each overrun CI on 2 cores.
-     - Each whole-modulator run takes 12 CPU minutes or less at ss_cold; three offset samples;
-       faults aim at block rows.
+     - Each whole-modulator run takes 12 CPU minutes or less at ss_cold (since amended to 15,
+       DR-19); three offset samples; faults aim at block rows.
      - The time of ``mod_dc`` at ss_cold, recorded in the README.
    * - DR-10
      - major
@@ -115,7 +118,7 @@ Review of the first transistor cut
        misses a 1.5 FS input (q1 step 0.746 of ideal).
      - An input isolation stage in every comparator, so the strobe moves its driving node by
        under 5 mV.
-     - COVER_DR13
+     - Track-and-hold in every comparator (``cmp``). Rows ``cmp_strobe_kick``, ``s2fb_q1_step`` and ``s2fb_t2_step`` at every corner, ``quant2_tp`` and ``quant2_cm`` at every corner with the real int2 and ``clkgen``.
    * - DR-14
      - critical
      - q1's common mode at the stage-1 strobe sits 29 to 49 mV above the taps' with the real clock
@@ -123,92 +126,92 @@ Review of the first transistor cut
        ss_cold, and vcm swings 60 mV each clock.
      - Comparator reset finished before q1 is released, transmission-gate park switches, a stiff
        vcm.
-     - COVER_DR14
+     - Track switches that close only while q1 is parked, l1 as a pulse ending before they close, transmission-gate parks. Rows ``quant1_cm``, ``quant1_tp``, ``quant1_vcm`` and ``clkgen_l1_reset`` at every corner.
    * - DR-15
      - major
      - int1 settles in 45.2 ns at ss_cold. The bias falls to 62% of its typical current, the tail
        current overruns a fold-node sink of 148 uA, and the cascode turns off while x1 slews.
      - Bias currents that hold the settling at ss_cold, and every OTA sink at least its tail
        current.
-     - COVER_DR15
+     - Bias with a threshold-referenced share, sinks at 7/6 of the tail. Rows ``int1_settle``, ``int1_settle_slow``, ``bias_ib1_min`` to ``bias_ib2_max``, ``ota1_sink`` and ``ota2_sink``.
    * - DR-16
      - major
      - x2p and x2n swapped between int2 and quant2 in the top level pass every short row, because
        the short benches wired their own copies of stage 2.
      - One ``stage2`` subcircuit used by the top level and the short benches, every clock of the
        +0.3 FS run held to the loop equations, and the swap planted as a fault.
-     - COVER_DR16
+     - ``spice/stage2.spice`` in ``smash_top`` and ``s2fb`` alike; row ``dc_off_loop`` on the +0.3 FS run; fault ``swapped_x2`` aimed at ``s2fb_q1_step``.
    * - DR-17
      - major
      - The input common mode was not stated. OTA1's input settles at 0.30 + 0.60 - Vicm V, so a
        0.40 V source leaves 0.58 V for the input pair's Vgs and the tail at 1.08 V.
      - Input common mode 0.6 V +/- 50 mV in the port table; the input benches run at both ends.
-     - COVER_DR17
+     - Port table and operating range in the datasheet; rows ``int1_settle_vicm``, ``int1_step_vicm``, ``ota1_gain_vicm``, ``ota1_pm_vicm`` and ``ota1_cmfb_pm_vicm`` at 0.55 and 0.65 V, every corner.
    * - DR-18
      - major
      - Both ff_cold whole-modulator runs stall with "timestep too small" in the isolated-well
        diode, whose series resistors leave an internal node without capacitance.
      - A cure on the simulation side that keeps the circuit, checked on every corner and input.
-     - COVER_DR18
+     - abstol 1e-10 A and vntol 10 uV in ``benches/mod_bench.inc``; ``dc_corners`` at ff_cold in the sign-off run.
    * - DR-19
      - major
      - A whole-modulator run cost 19 CPU minutes at ss_cold, and twelve of them made CI 62 to
        73 minutes on 8 cores.
      - 8 reset, at most 16 settling and 128 window clocks, KLU, 15 CPU minutes a run.
-     - COVER_DR19
+     - ``mod_dc`` prints Newton iterations and CPU seconds per clock; the README records each run and the CI time.
    * - DR-20
      - major
      - Benches stood in for neighbours: x1 and x2 from ideal sources, grounded capacitors as the
        integrator's load, ideal DAC codes and tt-timed phases. Each hid a case above.
      - Real previous and next stages in every bench, phases from ``clkgen``.
-     - COVER_DR20
+     - ``s2fb`` on the real int1 and stage 2, ``quant2_tp`` on the real int2, ``int1_settle`` on the real quantizer, stage 2, latches and select, quantizer benches on ``clkgen``, ``clkgen_timing`` on the real gate loads.
    * - DR-21
      - major
      - Four mutations of the measurement code passed all tests, and ``bias_startup`` passed with
        the OTA1 reference at 0.007 uA.
      - Known-answer tests of every post script on synthetic tables, and rows on the bias currents.
-     - COVER_DR21
+     - tests/test_int1_post.py, test_s2fb_post.py, test_modulator.py, test_measure.py and test_mod_dc.py; bias current rows.
    * - DR-22
      - minor
      - The supply power was an average over raw time points and read 5e15 mW in one run.
      - Charge counted over each clock, with impossible clocks refused.
-     - COVER_DR22
+     - ``modulator.clock_power`` and its tests; row ``power``.
    * - DR-23
      - minor
      - The latches drove the DAC select directly, and a slow edge shorted vrefp to vrefn for up
        to 1.2 mA.
      - A buffer after each latch.
-     - COVER_DR23
+     - Two-inverter buffer after each latch in ``cmp``; ``mod_dc`` prints ``vref_mv``.
    * - DR-24
      - minor
      - In reset the OTAs tied their outputs to vcm, which sagged to 0.52 V and was still 0.58 V
        six clocks after release.
      - A reset that does not load vcm.
-     - COVER_DR24
+     - Reset by differential shorts alone, the pulls to vcm removed from ``ota1`` and ``ota2``. Rows ``int1_vcm_reset``, ``int1_x1_cm_release`` and ``mod_vcm_move``.
    * - DR-25
      - major
      - A preamplifier with its input at 0.6 V leaves 0.36 V of Vsg for a PMOS pair at 1.08 V.
      - A sampled input with one pair, which leaves q1 before L1 and returns only while q1 is
        parked.
-     - COVER_DR25
+     - Track-and-hold in front of the two-pair StrongARM (the one-pair sampled front end missed its decision time at ss_cold, see doc/failures.md). Rows ``cmp_tdec``, ``cmp_offset_sigma`` and ``cmp_hyst``.
    * - DR-26
      - major
      - Each input pin spans 0.35 to 0.85 V at full scale, so the boosted gate reaches about 2.0 to
        2.17 V at 1.32 V, and at 0.55 V of input common mode OTA1's gates sit at 0.35 V.
      - The port table states 0.35 to 0.85 V, ``swboot_stress`` covers that range, and OTA1's tail
        holds with its gates at 0.35 V.
-     - COVER_DR26
+     - ``swboot_stress`` over 0.35 to 0.85 V at ff_cold (still open at 1.328 V), the ``*_vicm`` rows at 0.55 V.
    * - DR-27
      - major
      - The window still opened 32 clocks after RST (168 clocks, 15.4 CPU minutes even at the
        first cut's cost per clock).
      - The window opens at most 16 clocks after RST, and the cost per clock is measured.
-     - COVER_DR27
+     - 8 reset, 16 settling and 128 window clocks in ``benches/modulator.py``; cost per clock printed by ``mod_dc``.
    * - DR-28
      - minor
      - Twelve 15-minute runs fill 180 of the 240 CPU minutes.
      - CI aims at 30 minutes; 40 minutes and 240 CPU minutes remain the limit.
-     - COVER_DR28
+     - The CI time and CPU minutes in the README.
    * - DR-29
      - major
      - From reset the ideal loop sits still at +/-0.5 FS, and at +0.3 FS its period-5 cycle passes
@@ -216,17 +219,17 @@ Review of the first transistor cut
        circuit.
      - Hold the measured x1 and x2 steps to the equations, and T2 to Q9(x2) only where x2 is more
        than a quarter LSB from a threshold.
-     - COVER_DR29
+     - Row ``dc_off_loop`` counts the clocks of the +0.3 FS window that break the loop equations on the measured x1 and x2.
    * - R2-1
      - major
      - With x2p and x2n swapped between int2 and quant2, V2 sticks at a rail and stage 1 runs as
        a first-order loop. Its mean stays within 0.2% FS at +0.3 and +/-0.5 FS, so the DC rows
        pass while the real converter gives about 45 dB.
      - The same as DR-16: every clock of the +0.3 FS run is held to the loop equations.
-     - COVER_R21
+     - As DR-16.
    * - R2-2
      - major
      - The input common mode sets OTA1's input common mode (0.30 + 0.60 - Vicm V), so a user's
        half-supply input (0.54 V at 1.08 V) starves the PMOS pair's tail.
      - The same as DR-17.
-     - COVER_R22
+     - As DR-17.

@@ -228,6 +228,22 @@ because without the `.ic` vcm started 20 mV low and took several clocks to recov
 both ladder midpoints on vcm and 15 pF of decoupling brought tt to 26 mV. The slow corners stay near
 45 mV and the row is still open.
 
+**The plate switches of the q1 island lift it and then dump into vcm.** When p1 opens, the swtg
+cells on the C_x and C_v plates (NMOS 16 um, PMOS 32 um) inject unequal charge into the floating
+island of q1 and the plates, which rises about 180 mV in common mode. When p2 closes that charge goes
+into vcm, and the unbalanced p2 switches draw their own channel charge from it. Balanced
+transmission gates (equal NMOS and PMOS widths, 8/8 um on the x1 plate, the vcm plate and the q1
+park) brought vcm's movement to 2.6 to 4.5 mV and q1's common-mode error under 3.6 mV at every
+corner in the quant1 bench. The same change put 1/1 um gates on the C_v references, which at
+ss_cold no longer charge the plates within p1 (quant1_v2 -0.56, alpha 0.490). That version is not
+in the modulator yet; the C_v gates need widening (4/4 um is the next try) before it goes in.
+
+**An `.ic` on a MIM node does nothing.** cap_cmim keeps its charge on an inner node behind 55 mOhm,
+so `.ic v(vcm)` left vcm starting near 0 V, and the ladder was still charging during the first
+trials of the quantizer benches. That gave false q1 and x2 common-mode errors (x2 41 mV under the
+taps at tt). The inner node (`xinst.xcap.1`) takes the `.ic`; with it and a search started six
+clocks after reset, x2's common-mode error at tt is -0.46 mV.
+
 **alpha came out at 0.491 with 11.5 um hold capacitors** and the transition points moved outward by
 up to 0.22 LSB. Hold capacitors of 11.2 um give 0.499, so no trim capacitor is placed.
 
@@ -267,11 +283,16 @@ down 140 mV, so at tt and +0.3 FS 50 of 76 clear clocks broke T2 = Q9(x2).
 **s2fb stalled at ss_cold at 104 ns** during its 100 ns supply ramp, in swboot's isolated-well
 diode. It now switches the supply on in 0.1 ns, as the modulator bench does.
 
-**The ff_cold whole-modulator run still stalls at 3.2 us** on a rising clock edge, always naming the
-positive-input bootstrap's well diode. KLU, a simulation copy of the isolbox without its series
-resistors (alone, with itl4 = 100, with rshunt = 1e9), a clock without breakpoints, a 20 ns maximum
-step and reltol 1e-4 all stalled between 0.2 and 3.2 us. With swboot's nodes saved, the switch was
-settled and off at that instant.
+**The whole-modulator runs stalled in the bootstrap's well diode at a clock edge.** The ff_cold
+run stalled at 3.2 us, and with the second cut's circuits the tt run at +0.3 FS stalled at 8.85 us,
+each on a rising clock edge and naming the positive-input bootstrap's well diode (the kit's dinner
+diode, which has no capacitance and a 500 kOhm series resistor). KLU, a simulation copy of the
+isolbox without its series resistors (alone, with itl4 = 100, with rshunt = 1e9), a clock without
+breakpoints, a 20 ns maximum step and reltol 1e-4 all stalled between 0.2 and 3.2 us. With swboot's
+nodes saved, the switch was settled and off at that instant. An absolute current tolerance of
+1e-10 A and a voltage tolerance of 10 uV ran the ff_cold case through 3.6 us, with and without
+trtol 12, and the modulator bench now uses them. Their effect on the result is far below what a
+128-clock mean resolves.
 
 **The power of one run read 5e15 mW.** Power is now the charge of each source counted over each
 clock, and a clock with a non-finite charge or an impossible mean fails the run.
