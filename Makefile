@@ -51,7 +51,7 @@ comma := ,
 space := $(subst ,, )
 
 crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
-	python3 doc/crossings_table.py build/crossings doc/crossings.md
+	python3 doc/crossings_table.py build/crossings doc/crossings.md $(CROSS_BENCHES)
 
 build/crossings/%.done: netlist
 	@mkdir -p build/crossings

@@ -12,12 +12,12 @@ whole output, its error shaped to second order, so no digital cancellation filte
 the first DAC must match.
 
     VINP/VINN -[swboot]-+ 8 x 600 fF units per side (input and DAC1)
-    VREFP/VREFN -[dacsel, p2d]-+-> int1: ota1 + Ci1 4.8 pF --x1--+--> C_x 2.4 pF --+--> q1 --> quant1: 8 x cmp --> d1[7:0]
-                                                                  |                 |      thresholds 0.75 (2k-9)/8 FS
+    VREFP/VREFN -[dacsel, p2d]-+-> int1: ota1 + Ci1 4.8 pF --x1--+--> C_x 2.4 pF --+--> q1 --> quant1: 8 x cmp (track-and-hold) --> d1[7:0]
+                                                                  |                 |      thresholds 0.5 (2k-9)/8 FS
                                                                   |     d2 --> C_v (8 units, C_x/4)
                                                                   +--> int2: 8 x 188 fF units sample x1, subtract V1
                                                                         ota2 + Ci2 0.5 pF --x2--> quant2: 8 x cmp --> d2[7:0]
-    CLK --> clkgen --> p1 p1d p2 p2d l1 l2       bias --> ota1, ota2, vicm       ladder --> taps, vcm 0.6 V
+    CLK --> clkgen --> p1 p1d p2 p2d l1 l2 trk1 trk2    bias --> ota1, ota2, vicm    ladder --> taps, vcm 0.6 V
 
 The output code is the ones count of d1 (0 to 8, 4 is zero). The circuit, its timing and its
 budgets are described in [doc/datasheet.md](doc/datasheet.md).
@@ -83,4 +83,13 @@ Run the project's tests:
 
     make test
 
-`make signoff` runs the whole sign-off; `.ci/run` is what CI runs.
+`make signoff` runs the sign-off of the modulator (`signoff/sagebrush.toml`); the first
+integrator has a configuration of its own (`signoff/int1.toml`), which holds the settling row that
+is to be judged on the extracted layout. `.ci/run` is what CI runs: it builds the netlists, runs the
+tests and then both configurations side by side.
+
+Run each block's shortest bench at the crossings of the specification's ranges (fast and hot at
+1.08 V, slow transistors with fast passives, fast transistors with slow passives), outside CI, and
+write the table in doc/crossings.md:
+
+    make -j 4 crossings
