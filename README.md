@@ -24,46 +24,55 @@ budgets are described in [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every figure below comes from one sign-off run, `signoff run signoff/sagebrush.toml` of commit
-51e7c0c in a clean clone on 2026-12-20 (8 cores), on the transistor schematics (no layout is drawn
-yet). "Worst" is the worst value over the corners tt, ss_hot, ss_cold and ff_cold unless a corner
-is named. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from one CI run, `.ci/run` of commit d278d47 in a clean clone on
+2026-12-21 (8 cores), on the transistor schematics (no layout is drawn yet). "Worst" is the worst
+value over the corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Rows not met stand
+in `signoff/pending` with their reasons, and doc/failures.md says what was tried.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| DC mean error at -0.5 and +0.5 FS, typical (dc_typical) | 1 %FS | 0.195 %FS | tt | met, schematic |
-| DC mean error, every corner (dc_corners) | 1 %FS | 0.195 %FS at tt and ss_cold, 0 at ss_hot | ff_cold has no figure | open: both ff_cold runs stall |
-| Power from the supply and both references | 2.6 mW | 1.23 mW at +0.5 FS | tt | open: the -0.5 FS run reads 5e15 mW from one bad time point |
-| int1 settling to 0.1% of a full-scale step | 40 ns | 45.2 ns | ss_cold (27.1 at tt) | open |
-| OTA1 DC gain | 60 dB | 69.8 dB | ss_hot | met, schematic |
-| OTA1 loop phase margin (worse of p1 and p2) | 55 deg | 75.6 deg | ss_cold | met, schematic |
-| OTA1 CMFB phase margin | 45 deg | 89.5 deg | tt | met, schematic |
-| OTA2 DC gain | 60 dB | 69.6 dB | ss_hot | met, schematic |
-| OTA2 loop phase margin | 55 deg | 75.8 deg | ff_cold | met, schematic |
-| OTA2 CMFB phase margin | 45 deg | 81.1 deg | tt | met, schematic |
-| Bias start-up after a 1 us supply ramp | 5 us | 1.05 us | ss_hot | met, schematic |
-| Stage-2 feedback margin before L1 | 5 ns | 42.7 ns | ss_cold | met, schematic |
-| Off-level DC point, +0.3 FS (own row) | 1 %FS | 0.078 %FS, 108 stage-2 code changes | tt | met, schematic |
-| q1 step for a stage-2 code of all ones (own row) | 0.8 to 1.2 | 0.746 | ff_cold (1.006 at tt) | open |
-| x2 step for a known x1 - V1 (own row) | 0.8 to 1.2 | 0.977 | ss_cold | met, schematic |
-| Quantizer transition points, stage 1 and 2 (own rows) | 0.25 LSB | 0.176 and 0.105 LSB | ss_cold | met, schematic |
-| q1 common mode at L1 (own row) | 10 mV | 20.9 mV | ss_cold | open |
-| Comparator offset sigma, 20 mismatch samples (own row) | 5 mV | 4.15 mV | tt | met, schematic |
-| Bootstrap device stress (own row) | 1.32 V | 1.328 V | ff_cold | open |
-| Untrimmed offset with mismatch, 3 samples (stretch) | printed | 0 %FS in 1 sample | tt | 2 of 3 samples stalled |
-| OTA gain, stretch | 70 dB | 69.8 and 69.6 dB | ss_hot | stretch, missed |
+| int1 settling to 0.1% of a full-scale step | 40 ns | 31.6 ns | ss_hot (22.0 at tt) | met, schematic; extracted row open (not drawn) |
+| int1 settling, schematic target at the slow corners (own row) | 32 ns | 31.6 ns | ss_hot | met, schematic |
+| int1 settling at an input common mode of 0.55 and 0.65 V (own row) | 40 ns | 32.1 ns | ss_hot, 0.55 V | met, schematic |
+| OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | met, schematic, also at 0.55 and 0.65 V |
+| OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | met, schematic |
+| OTA gain, stretch | 70 dB | 67.8 and 65.6 dB | ss_hot | stretch, missed |
+| Bias start-up after a 1 us supply ramp | 5 us | 1.01 us | ss_cold | met, schematic |
+| Bias currents, OTA1 and OTA2 (own rows) | 20 to 46 and 4.5 to 11.5 uA | 27.1 to 36.8 and 6.0 to 9.2 uA | ss_cold, ff_cold | met, schematic |
+| Stage-2 feedback margin before the stage-1 hold | 5 ns | 32.0 ns | ss_cold | met, schematic |
+| q1 step for a stage-2 code from all zeros to all ones (own row) | 0.8 to 1.2 | 0.951 | ss_hot | met, schematic |
+| x2 step for a known x1 - V1 (own row) | 0.8 to 1.2 | 0.840 | ss_hot | met, schematic |
+| Comparator offset sigma, 20 mismatch samples (own row) | 5 mV | 4.11 mV | tt | met, schematic |
+| Comparator decision at 1 mV, hysteresis, strobe kick (own rows) | 2 ns, 0.5 mV, 5 mV | 1.73 ns, 0.07 mV, 0.37 mV | ss_cold, tt, ff_cold | met, schematic |
+| Stage-1 transition points, stage-2 step, alpha (own rows) | 0.25 LSB, -1.25 to -0.75, 0.49 to 0.51 | 0.156 LSB, -0.94, 0.502 | ss_hot, ss_hot, ss_cold | met, schematic |
+| q1 common mode at the stage-1 hold (own row) | 10 mV | 23.6 mV | ss_hot (13.6 at tt) | open |
+| vcm movement within a clock, quantizer bench (own row) | 5 mV | 45.0 mV | ss_hot | open |
+| Stage-2 transition points with x2 from the real int2 (own row) | 0.25 LSB | 0.83 LSB | ss_hot (0.27 at tt) | open |
+| x2 common mode at the stage-2 hold (own row) | 10 mV | 94.9 mV | ss_hot (7.0 at tt) | open |
+| Clock generator: non-overlap, strobe and track-phase order (own rows) | 0.2 to 1 ns margins | all met | ff_cold | met, schematic |
+| Bootstrap device stress, inputs 0.35 to 0.85 V (own row) | 1.32 V | 1.328 V | ff_cold | open |
+| Reset leaves vcm and x1's common mode alone (own rows) | 5 and 10 mV | -5.5 and -10.7 mV | ss_cold | open |
+| DC mean error at -0.5 and +0.5 FS, typical (dc_typical) | 1 %FS | no figure | tt | open: both runs stop with "timestep too small" |
+| DC mean error, every corner (dc_corners) | 1 %FS | 0 %FS in the 2 runs that finished | ss_hot, ss_cold at +0.5 FS | open: 6 of 8 runs stop early |
+| Power from the supply and both references | 2.6 mW | no figure at tt | 1.27 and 1.47 mW at ss_cold and ss_hot | open: both tt runs stop early |
+| +0.3 FS point: mean, stage-2 activity, loop equations (own rows) | 1 %FS, 16, 0 clocks | no figure | tt | open: the run stops at 3.75 us |
+| Untrimmed offset with mismatch, 3 samples (stretch) | printed | no figure | tt | all 3 samples stop early |
 | Model rows, logic rows | | | | not built yet |
 
-The whole CI run took 72.8 minutes of wall time (387 CPU minutes) on this machine's 8 cores. One
-whole-modulator run of 168 clocks took 33 minutes at ss_cold with eight runs in parallel, against
-the 12 CPU minutes that the plan budgets; this is listed as a miss of the plan, not a row.
+The planted faults `reversed_stage2` (stage-2 quantizer inputs swapped) and `swapped_x2` (x2p and
+x2n crossed inside `stage2`) are both caught by the q1-step row of `s2fb` at every corner.
 
-The plot shows the whole modulator at tt with a DC input of +0.5 FS, from the same run, made by
-`doc/plot_mod.py`. After reset x1 holds 0.5 FS and stage 1 repeats code 6; the offsets walk x2
-until stage 2 starts to move, after which stage 1 dithers between 4 and 8 around the same mean,
-as the loop equations do for an input a little off a DAC level.
+The whole-modulator runs are the open problem of this cut. With the track-and-hold comparators, the
+new bias and the new OTAs, 10 of the 12 runs stop with "timestep too small", mostly 1 to 1.5 ns after
+a falling clock edge where the bootstraps turn off, and at ff_cold on a rising edge. The two that ran
+through (+0.5 FS at ss_cold and ss_hot) read a mean code of exactly 6, 1.27 and 1.47 mW, and about
+1,100 Newton iterations a clock.
 
-![whole modulator at tt, +0.5 FS](doc/mod_dc_tt.png)
+The CI run took 93 minutes of wall time and 659 CPU minutes on this machine's 8 cores, with the two
+configurations one after the other; `.ci/run` now starts them side by side. Both figures are over
+the plan's 40 minutes and 240 CPU minutes. One whole-modulator run of 152 clocks took 39 CPU minutes
+at ss_cold with eight runs in parallel, against the 15 CPU minutes that the plan budgets, and the
+quantizer benches take 10 to 15 CPU minutes a corner. These are listed as misses of the plan.
 
 ## Tools
 
