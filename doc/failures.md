@@ -292,7 +292,14 @@ breakpoints, a 20 ns maximum step and reltol 1e-4 all stalled between 0.2 and 3.
 nodes saved, the switch was settled and off at that instant. An absolute current tolerance of
 1e-10 A and a voltage tolerance of 10 uV ran the ff_cold case through 3.6 us, with and without
 trtol 12, and the modulator bench now uses them. Their effect on the result is far below what a
-128-clock mean resolves.
+128-clock mean resolves. It was not enough: in the CI run of commit d278d47, 10 of the 12
+whole-modulator runs stopped (tt at 7.45 and 9.55 us, ss_hot and ss_cold at -0.5 FS, ff_cold at 2.5
+and 2.6 us, the +0.3 FS point at 3.75 us, all three mismatch samples), most of them 1.1 to 1.5 ns
+after a falling clock edge, where p1 and p1d open and the bootstraps turn off. Only the +0.5 FS runs
+at ss_cold and ss_hot went through. The first cut ran tt, ss_hot and ss_cold through with the same
+bootstrap, so the cause is more likely in what changed around it (the track-and-hold comparators,
+the clock generator's new phases, the OTAs) than in the well diode that ngspice names. This is not
+mended.
 
 **The power of one run read 5e15 mW.** Power is now the charge of each source counted over each
 clock, and a clock with a non-finite charge or an impossible mean fails the run.
