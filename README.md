@@ -69,7 +69,7 @@ through (+0.5 FS at ss_cold and ss_hot) read a mean code of exactly 6, 1.27 and 
 1,100 Newton iterations a clock.
 
 The CI run took 93 minutes of wall time and 659 CPU minutes on this machine's 8 cores, with the two
-configurations one after the other; `.ci/run` now starts them side by side. Both figures are over
+configurations one after the other. Both figures are over
 the plan's 40 minutes and 240 CPU minutes. One whole-modulator run of 152 clocks took 39 CPU minutes
 at ss_cold with eight runs in parallel, against the 15 CPU minutes that the plan budgets, and the
 quantizer benches take 10 to 15 CPU minutes a corner. These are listed as misses of the plan.
@@ -95,7 +95,7 @@ Run the project's tests:
 `make signoff` runs the sign-off of the modulator (`signoff/sagebrush.toml`); the first
 integrator has a configuration of its own (`signoff/int1.toml`), which holds the settling row that
 is to be judged on the extracted layout. `.ci/run` is what CI runs: it builds the netlists, runs the
-tests and then both configurations side by side.
+tests and then both configurations.
 
 Run each block's shortest bench at the crossings of the specification's ranges (fast and hot at
 1.08 V, slow transistors with fast passives, fast transistors with slow passives), outside CI, and
