@@ -64,7 +64,8 @@ x2n crossed inside `stage2`) are both caught by the q1-step row of `s2fb` at eve
 
 The whole-modulator runs are the open problem of this cut. With the track-and-hold comparators, the
 new bias and the new OTAs, 10 of the 12 runs stop with "timestep too small", mostly 1 to 1.5 ns after
-a falling clock edge where the bootstraps turn off, and at ff_cold on a rising edge. The two that ran
+a falling clock edge, and at ff_cold on a rising edge. In the tt +0.5 FS run the stop falls 0.3 ns
+after l1 rises, while the stage-1 comparators regenerate on their held inputs. The two that ran
 through (+0.5 FS at ss_cold and ss_hot) read a mean code of exactly 6, 1.27 and 1.47 mW, and about
 1,100 Newton iterations a clock.
 

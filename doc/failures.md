@@ -295,7 +295,9 @@ trtol 12, and the modulator bench now uses them. Their effect on the result is f
 128-clock mean resolves. It was not enough: in the CI run of commit d278d47, 10 of the 12
 whole-modulator runs stopped (tt at 7.45 and 9.55 us, ss_hot and ss_cold at -0.5 FS, ff_cold at 2.5
 and 2.6 us, the +0.3 FS point at 3.75 us, all three mismatch samples), most of them 1.1 to 1.5 ns
-after a falling clock edge, where p1 and p1d open and the bootstraps turn off. Only the +0.5 FS runs
+after a falling clock edge. In the tt +0.5 FS run the stop falls 0.3 ns after l1 rises (x1 at
+0.28 FS, code 7 held), while the stage-1 comparators regenerate on their held inputs and before p1
+opens, so the bootstrap that ngspice names is not switching then. Only the +0.5 FS runs
 at ss_cold and ss_hot went through. The first cut ran tt, ss_hot and ss_cold through with the same
 bootstrap, so the cause is more likely in what changed around it (the track-and-hold comparators,
 the clock generator's new phases, the OTAs) than in the well diode that ngspice names. This is not
