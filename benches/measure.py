@@ -193,13 +193,7 @@ def clock_power(time, sources, bounds, max_current):
 
 def window_mean(time, values, start, end):
     """Mean of a trace over a window, by the trapezoid rule."""
-    if not start < end:
-        raise ValueError("window is empty")
-    inside = (time > start) & (time < end)
-    window_time = np.concatenate(([start], time[inside], [end]))
-    trace = np.interp(window_time, time, values)
-    area = float(np.sum(0.5 * (trace[1:] + trace[:-1]) * np.diff(window_time)))
-    return area / (end - start)
+    return float(clock_charges(time, values, [start, end])[0]) / (end - start)
 
 
 def figure_line(name, value):

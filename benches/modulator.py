@@ -25,6 +25,7 @@ GAIN2 = 6.0
 LEVELS = 9
 STEP_TOLERANCE_FS = 0.1
 QUARTER_LSB_FS = 0.25 * 2.0 / (LEVELS - 1)
+THRESHOLDS_FS = (2.0 * np.arange(1, LEVELS) - LEVELS) / (LEVELS - 1)     # (2k - 9) / 8 FS
 
 # sample instants against the circuit's edges
 EDGE_WINDOW_NS = 10.0
@@ -45,14 +46,12 @@ def window_clocks():
 
 
 def q9_count(x2_fs):
-    """Ones count of the ideal nine-level flash, thresholds at (2k - 9) / 8 FS."""
-    thresholds = (2.0 * np.arange(1, LEVELS) - LEVELS) / (LEVELS - 1)
-    return np.sum(np.asarray(x2_fs, dtype=float)[:, None] > thresholds[None, :], axis=1)
+    """Ones count of the ideal nine-level flash."""
+    return np.sum(np.asarray(x2_fs, dtype=float)[:, None] > THRESHOLDS_FS[None, :], axis=1)
 
 
 def threshold_distance(x2_fs):
-    thresholds = (2.0 * np.arange(1, LEVELS) - LEVELS) / (LEVELS - 1)
-    return np.min(np.abs(np.asarray(x2_fs, dtype=float)[:, None] - thresholds[None, :]), axis=1)
+    return np.min(np.abs(np.asarray(x2_fs, dtype=float)[:, None] - THRESHOLDS_FS[None, :]), axis=1)
 
 
 def loop_breaks(u, x1, x2, t1, t2, tolerance=STEP_TOLERANCE_FS):
