@@ -305,3 +305,11 @@ mended.
 
 **The power of one run read 5e15 mW.** Power is now the charge of each source counted over each
 clock, and a clock with a non-finite charge or an impossible mean fails the run.
+
+**The second integrator falls short on large steps.** Reading the ss_cold +0.5 FS run of the CI
+run clock by clock, x1 steps by u - V1 within 0.001 FS and T2 follows Q9(x2), but x2 steps of about
+1.5 FS come out at 0.83 of 6 (x1 - V1) (1.27 FS where 1.54 is asked), while steps of 0.05 FS are
+exact. The loop then rings with x2 up to 2.76 FS, beyond the 2 FS that the plan budgets, and 73
+of the 128 window clocks break the 0.1 FS tolerance of the loop-equation check. s2fb shows the same
+at 0.84 of ideal at ss_hot. The cause (OTA2 slewing or its swing at the extremes of x2) is not
+measured yet.
