@@ -50,8 +50,12 @@ the whole pin range at 1.32 V except for the few millivolts noted in the results
 
 ## Timing
 
-One period is 100 ns and the clock rises at 0. The generator's edges move with the corner; the
-figures below are the typical corner's, from the `clkgen_timing` bench.
+One period is 100 ns and the clock rises at 0. The generator's edges move with the corner. The
+absolute times below are approximate readings of the `clkgen_timing` waveforms at tt on the
+schematic. The margins that its rows hold come from the CI run of commit d278d47 at tt: 0.86 ns of
+non-overlap between the p1 and p2 groups, l1 0.54 ns ahead of p1 opening, l2 0.75 ns inside its
+window, p2 closing 3.11 ns after the falling edge, trk1 opening 0.35 ns before l1 rises, l1 falling
+1.83 ns before trk1 closes, and trk2 opening 0.80 ns before l2 rises.
 
 | Event | Typical time |
 |---|---|
@@ -63,7 +67,7 @@ figures below are the typical corner's, from the `clkgen_timing` bench.
 | l1 rises, stage-1 comparators decide | about 0.35 ns after trk1 opens |
 | p1 opens, then p1d | about 1.3 ns after the falling edge |
 | p2 and p2d close, l1 falls; DAC1, the stage-2 copy and both integrators settle | 3.1 ns after the falling edge |
-| trk1 closes while q1 is parked at vcm | about 2 ns after l1 falls |
+| trk1 closes while q1 is parked at vcm | 1.8 ns after l1 falls |
 
 The comparators never load q1 or x2 while they decide. Each of their four gates has a hold
 capacitor behind a transmission gate, which tracks for tens of nanoseconds and opens just before the
