@@ -10,11 +10,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 
-RESET_CLOCK = 10          # nrst of benches/int1_settle.sp
-STEP_CLOCK = RESET_CLOCK + 6
+RESET_CLOCK = 3           # nrst of benches/int1_settle.sp
+SETTLING_CLOCKS = 2       # nstep - nrst
 FULL_SCALE_V = 0.4
 TOLERANCE_V = 1e-3 * FULL_SCALE_V
-CODE_BITS = [f"v(d1_{k})" for k in range(8)]
+
+# each bench comparator drives four select inputs, bits 0 to 3 and bits 4 to 7
+CODE_BITS = ["v(d1lo)"] * 4 + ["v(d1hi)"] * 4
 
 # the final value is read this long before p2 opens, clear of the opening edge
 OPEN_MARGIN_S = 0.2e-9
@@ -38,7 +40,7 @@ def clock_mean(time, values, clock):
 def figures(table, reset_clock=RESET_CLOCK, step_clock=None):
     """Figures of one run, from a table with the columns that the bench writes."""
     if step_clock is None:
-        step_clock = reset_clock + 6
+        step_clock = reset_clock + SETTLING_CLOCKS
     time = table["time"]
     vdd = float(np.median(table["v(vdd)"]))
     x1 = table["v(x1p)"] - table["v(x1n)"]

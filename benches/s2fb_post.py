@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure
 import modulator
 
-STEP_CLOCK = 14           # na of benches/s2fb.sp: stage-2 code all zeros here, all ones next
+STEP_CLOCK = 6            # na of benches/s2fb.sp: stage-2 code all zeros here, all ones next
 ALPHA = 0.5             # q1 attenuation C_x / C_total with the comparators' hold capacitors
 C_FEEDBACK = 0.25
 FULL_SCALE_V = modulator.FULL_SCALE_V
@@ -19,11 +19,11 @@ QUARTER_LSB_V = 0.25 * ALPHA * 0.25 * FULL_SCALE_V
 STROBE_LEAD_NS = 0.05
 
 
-def figures(table):
+def figures(table, step_clock=STEP_CLOCK):
     time = table["time"]
     vdd = float(np.median(table["v(vdd)"]))
-    clocks = np.array([STEP_CLOCK, STEP_CLOCK + 1])
-    states = np.array([STEP_CLOCK, STEP_CLOCK + 1])
+    clocks = np.array([step_clock, step_clock + 1])
+    states = np.array([step_clock, step_clock + 1])
 
     # x1 and x2 settled at the end of p2, codes after their strobes
     x_at = modulator.clock_edges(time, table["v(p2)"], vdd, states, modulator.P2_OPEN_NS, False) \
@@ -44,7 +44,7 @@ def figures(table):
         raise ValueError(f"x2 of {x2_loop} FS lies within a quarter LSB of a stage-2 threshold")
     ideal_t2 = modulator.q9_count(x2_loop)
 
-    # x2 step in clock STEP_CLOCK against g/2 (x1 - V1), at the references of that instant
+    # x2 step in the step clock against g/2 (x1 - V1), at the references of that instant
     v1 = measure.code_to_fs(t1[0]) * vref[0]
     x2_ratio = (x2[1] - x2[0]) / (0.5 * modulator.GAIN2 * (x1[0] - v1))
 

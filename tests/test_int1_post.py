@@ -11,7 +11,7 @@ import int1_post
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.08
-STEP_START = 16 * 100e-9
+STEP_START = 5 * 100e-9
 P2_CLOSE = 53.1e-9
 P2_OPEN = 100.6e-9
 TAU = 3e-9
@@ -23,7 +23,7 @@ def synthetic(step_v=-0.4, tau=TAU, late_step_v=0.0, late_after=45e-9, codes=(4,
     # a fine grid around the step, so that no sample falls between p2 crossing and the step's start
     close = STEP_START + P2_CLOSE
     fine = close + np.arange(-1e-9, 1e-9, 1e-12)
-    time = np.union1d(np.arange(0, 1.8e-6, 0.02e-9), fine)
+    time = np.union1d(np.arange(0, 0.62e-6, 0.02e-9), fine)
     phase = np.mod(time, 100e-9)
     high = (phase >= P2_CLOSE) | ((phase < P2_OPEN - 100e-9) & (time > 100e-9))
     p2 = np.where(high, VDD, 0.0)
@@ -33,10 +33,12 @@ def synthetic(step_v=-0.4, tau=TAU, late_step_v=0.0, late_after=45e-9, codes=(4,
     x1 = np.where(time > start, step_v * (1 - np.exp(-elapsed / tau)), 0.0)
     x1 = x1 + np.where(time > close + late_after, late_step_v, 0.0)
 
-    bits = {}
-    count = np.where(time < STEP_START + 50.5e-9, codes[0], codes[1])
-    for k in range(8):
-        bits[f"v(d1_{k})"] = np.where(count > k, VDD, 0.0)
+    # bits 0 to 3 and bits 4 to 7 are one node each in the bench
+    low, high = codes
+    if low not in (0, 4, 8) or high not in (0, 4, 8):
+        raise ValueError("the bench code moves in groups of four bits")
+    count = np.where(time < STEP_START + 50.5e-9, low, high)
+    bits = {"v(d1lo)": np.where(count >= 4, VDD, 0.0), "v(d1hi)": np.where(count >= 8, VDD, 0.0)}
 
     table = {
         "time": time,
@@ -46,7 +48,7 @@ def synthetic(step_v=-0.4, tau=TAU, late_step_v=0.0, late_after=45e-9, codes=(4,
         "v(xint.inp)": np.full_like(time, 0.31),
         "v(xint.inn)": np.full_like(time, 0.33),
         "v(vdd)": np.full_like(time, VDD),
-        "v(vcm)": np.where(time < 1010e-9, 0.597, 0.604),
+        "v(vcm)": np.where(time < 310e-9, 0.597, 0.604),
     }
     table.update(bits)
     return table
@@ -105,7 +107,7 @@ def test_swapped_outputs_flip_the_step():
 
 def test_a_wrong_code_fails():
     with pytest.raises(ValueError, match="code"):
-        int1_post.figures(synthetic(codes=(4, 7)))
+        int1_post.figures(synthetic(codes=(4, 4)))
     with pytest.raises(ValueError, match="code"):
         int1_post.figures(synthetic(codes=(8, 8)))
 
@@ -132,7 +134,8 @@ def run_post(directory):
 
 
 def table_names():
-    return ["time", "v(x1p)", "v(x1n)", "v(p2)", "v(xint.inp)", "v(xint.inn)", "v(vdd)", "v(vcm)"] + int1_post.CODE_BITS
+    return ["time", "v(x1p)", "v(x1n)", "v(p2)", "v(xint.inp)", "v(xint.inn)", "v(vdd)", "v(vcm)",
+            "v(d1lo)", "v(d1hi)"]
 
 
 def test_the_script_prints_its_figures(tmp_path):

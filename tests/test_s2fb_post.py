@@ -13,6 +13,13 @@ import synthetic
 
 HOLD_NS = synthetic.TRK1_OPEN + 0.05
 
+# the synthetic table holds the all-zeros stage-2 code in clock 14
+SYNTHETIC_STEP_CLOCK = 14
+
+
+def figures(table):
+    return s2fb_post.figures(table, step_clock=SYNTHETIC_STEP_CLOCK)
+
 
 def expected_margin(tau_ns, band_v=0.0125, start_ns=5.0):
     # the band is taken about the value just before the strobe
@@ -22,7 +29,7 @@ def expected_margin(tau_ns, band_v=0.0125, start_ns=5.0):
 
 
 def test_ideal_steps():
-    values = s2fb_post.figures(synthetic.s2fb_table())
+    values = figures(synthetic.s2fb_table())
     assert values["q1_step_ratio"] == pytest.approx(1.0, abs=1e-3)
     assert values["x2_step_ratio"] == pytest.approx(1.0, abs=1e-6)
     assert values["t2_step"] == 8
@@ -33,21 +40,21 @@ def test_ideal_steps():
 
 @pytest.mark.parametrize("q1_gain, x2_gain", [(0.9, 1.1), (1.1, 0.9), (-1.0, 1.0)])
 def test_step_ratios_follow_their_own_path(q1_gain, x2_gain):
-    values = s2fb_post.figures(synthetic.s2fb_table(q1_gain=q1_gain, x2_gain=x2_gain))
+    values = figures(synthetic.s2fb_table(q1_gain=q1_gain, x2_gain=x2_gain))
     assert values["q1_step_ratio"] == pytest.approx(q1_gain, abs=1e-3)
     assert values["x2_step_ratio"] == pytest.approx(x2_gain, abs=1e-6)
 
 
 @pytest.mark.parametrize("tau_ns", [2.0, 4.0, 9.0])
 def test_margin_is_a_quarter_lsb_band(tau_ns):
-    values = s2fb_post.figures(synthetic.s2fb_table(tau_ns=tau_ns))
+    values = figures(synthetic.s2fb_table(tau_ns=tau_ns))
     assert values["margin_ns"] == pytest.approx(expected_margin(tau_ns), abs=0.1)
     # twice the band would read a margin longer by tau ln 2
     assert abs(values["margin_ns"] - expected_margin(tau_ns, 2 * 0.0125)) > 0.5 * tau_ns * math.log(2)
 
 
 def test_margin_of_a_late_feedback():
-    values = s2fb_post.figures(synthetic.s2fb_table(tau_ns=2.0, start_ns=43.0))
+    values = figures(synthetic.s2fb_table(tau_ns=2.0, start_ns=43.0))
     assert values["margin_ns"] == pytest.approx(expected_margin(2.0, start_ns=43.0), abs=0.1)
     assert values["margin_ns"] < 5
 
@@ -55,13 +62,13 @@ def test_margin_of_a_late_feedback():
 def test_swapped_q1_nodes_reverse_the_step():
     table = synthetic.s2fb_table()
     table["v(q1p)"], table["v(q1n)"] = table["v(q1n)"], table["v(q1p)"]
-    assert s2fb_post.figures(table)["q1_step_ratio"] < -0.8
+    assert figures(table)["q1_step_ratio"] < -0.8
 
 
 def test_swapped_x2_nodes_reverse_both():
     table = synthetic.s2fb_table()
     table["v(x2p)"], table["v(x2n)"] = table["v(x2n)"], table["v(x2p)"]
-    values = s2fb_post.figures(table)
+    values = figures(table)
     assert values["x2_step_ratio"] == pytest.approx(-1.0)
     assert values["q1_step_ratio"] == pytest.approx(-1.0, abs=1e-3)
 
@@ -82,34 +89,34 @@ def test_stage1_code_read_after_its_strobe():
     table = synthetic.s2fb_table()
     bits = sum(np.interp(1440e-9, table["time"], table[f"v(d1_{k})"]) > 0.6 for k in range(8))
     assert bits == 3
-    assert s2fb_post.figures(table)["x2_step_ratio"] == pytest.approx(1.0)
+    assert figures(table)["x2_step_ratio"] == pytest.approx(1.0)
 
 
 def test_x2_near_a_threshold_fails_the_run():
     with pytest.raises(ValueError, match="threshold"):
-        s2fb_post.figures(synthetic.s2fb_table(x2_gain=0.6))
+        figures(synthetic.s2fb_table(x2_gain=0.6))
 
 
 def test_missing_column_fails():
     table = synthetic.s2fb_table()
     del table["v(l2)"]
     with pytest.raises(KeyError):
-        s2fb_post.figures(table)
+        figures(table)
 
 
 def test_short_record_fails():
     table = synthetic.s2fb_table(stop_ns=1540.0)
     with pytest.raises(ValueError):
-        s2fb_post.figures(table)
+        figures(table)
 
 
 def test_a_step_after_the_hold_is_not_seen():
     table = synthetic.s2fb_table()
-    clean = s2fb_post.figures(table)
+    clean = figures(table)
     after = (table["time"] > (15 * 100 + synthetic.TRK1_OPEN + 0.3) * 1e-9) & \
         (table["time"] < (15 * 100 + synthetic.L1_RISE + 0.5) * 1e-9)
     table["v(q1p)"] = table["v(q1p)"] + np.where(after, 0.02, 0.0)
-    kicked = s2fb_post.figures(table)
+    kicked = figures(table)
     assert kicked["margin_ns"] == pytest.approx(clean["margin_ns"], abs=0.01)
     assert kicked["q1_step_ratio"] == pytest.approx(clean["q1_step_ratio"], abs=1e-6)
 
@@ -118,4 +125,4 @@ def test_a_hold_after_the_strobe_fails():
     table = synthetic.s2fb_table()
     table["v(trk1)"] = np.roll(table["v(trk1)"], int(1.0 / synthetic.STEP_NS))
     with pytest.raises(ValueError):
-        s2fb_post.figures(table)
+        figures(table)
