@@ -95,7 +95,8 @@ proc draw::mos {name type W L ng x y d g s b} {
             lappend taps $xs
             set xs [expr {$xs + 0.6}]
         }
-        rect nwell [expr {$xt - 0.49}] [lindex $bb 1] [expr {max([lindex $bb 2], $xs - 0.15)}] [lindex $bb 3]
+        rect nwell [expr {$xt - 0.49}] [expr {min([lindex $bb 1], $ym - $th - 0.31)}] \
+            [expr {max([lindex $bb 2], $xs - 0.15)}] [expr {max([lindex $bb 3], $ym + $th + 0.31)}]
         foreach tx $taps {
             rect nsd [expr {$tx - 0.18}] [expr {$ym - $th}] [expr {$tx + 0.18}] [expr {$ym + $th}]
             rect nsc [expr {$tx - 0.08}] [expr {$ym - $th + 0.07}] [expr {$tx + 0.08}] [expr {$ym + $th - 0.07}]
@@ -117,6 +118,10 @@ proc draw::mos {name type W L ng x y d g s b} {
     for {set k 0} {$k <= $ng} {incr k} {
         set cx [expr {$c0 + $k * $p}]
         set cy [expr {$yb + $wf / 2.0}]
+        if {$wf < 0.6} {
+            # narrow fingers: lengthen the column's M1 downward to its minimum area (M1.d)
+            rect metal1 [expr {$cx - 0.08}] [expr {$yt - 0.65}] [expr {$cx + 0.08}] [expr {$yt - 0.05}]
+        }
         if {$k % 2 == 0} {
             wire metal2 0.2 $cx $cy $cx [expr {$yd - 0.19}]
             via 2 3 $cx $yd
