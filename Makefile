@@ -11,17 +11,37 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist test signoff mod-dc crossings clean
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-all: netlist build/int1/int1.spice
+.PHONY: all netlist layout test signoff mod-dc crossings clean
 
-netlist: $(NETLISTS) build/int1/int1.spice
+all: netlist
+
+netlist: $(NETLISTS) build/int1/int1.spice layout
 
 # the first integrator with every leaf cell it uses, for its own configuration
 build/int1/int1.spice: spice/int1.spice $(NETLISTS)
 	@mkdir -p build/int1
 	cat build/xschem/ota1.spice build/xschem/swboot.spice build/xschem/swn.spice \
 	  build/xschem/swtg.spice spice/int1.spice > $@
+
+# The first integrator as drawn: Magic's layout from the script, and the schematic that
+# it is compared with and extracted against. Magic writes no EXTBlock on the rppd bodies,
+# so it is added to the GDS. The schematic loses its estimated wire loads, which the
+# extraction replaces, and the isolbox, which is drawn as the deep n-well around the
+# bootstrapped devices but which neither Magic nor the LVS compares as a device.
+layout: build/layout/int1.gds build/int1/int1_drawn.spice
+
+build/layout/int1.gds: layout/int1.tcl layout/draw.tcl layout/extblock.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl \
+	  < /dev/null > magic.log 2>&1
+	@grep -q '^SIZE' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@ $@
+
+build/int1/int1_drawn.spice: build/int1/int1.spice
+	grep -v -e cparasitic -e isolbox $< > $@
 
 # One xschem run a cell. xschem exits 0 on most errors, so an empty or
 # missing subcircuit fails the rule instead.

@@ -177,8 +177,9 @@ proc draw::feed {net y level x} {
 
 # Route every row: M4 risers from the pins to the tracks, and one M4 trunk in the left
 # margin for every net that more than one row or feed needs. Ports are labelled on their
-# trunk, or on their track when one row holds the whole net.
-proc draw::finish {xmargin ports} {
+# trunk, or on their track when one row holds the whole net. Probes are inner nets that
+# the benches read, labelled on their trunk without a port.
+proc draw::finish {xmargin ports {probes {}}} {
     variable rows
     variable feeds
     set uses {}
@@ -236,6 +237,10 @@ proc draw::finish {xmargin ports} {
         set y0 [tcl::mathfunc::min {*}$ys]
         wire metal4 0.3 $tx $y0 $tx [tcl::mathfunc::max {*}$ys]
         if {[lsearch -exact $ports $n] >= 0} { portlabel $n metal4 $tx $y0 }
+        if {[lsearch -exact $probes $n] >= 0} {
+            box [u $tx] [u $y0] [u $tx] [u $y0]
+            magic::label $n c metal4
+        }
     }
     return [expr {$xmargin - $k * 0.7}]
 }

@@ -277,7 +277,7 @@ if {$top eq "int1"} {
     set y [switches 0 $y]
     set y [swboot 0 $y {sp_ vinp p1d p1db  sn_ vinn p1d p1db}]
     caparray 3 [expr {$y + 2.0}]
-    draw::finish -1.5 $ports
+    draw::finish -1.5 $ports {inp inn}
 } elseif {$top eq "ota1"} {
     set nets {inp inp inn inn outp outp outn outn cmsense cmsense cmctl cmctl vcm vcm
               p1 p1 p1b p1b p2 p2 p2b p2b ibias ibias vdd vdd vss vss}
