@@ -1,4 +1,7 @@
-"""Draw a GDS as a PNG, one colour a layer: render.py IN.gds OUT.png [width_px] [x1 y1 x2 y2]"""
+"""Draw a GDS as a PNG, one colour a layer: render.py IN.gds OUT.png [width_px] [x1 y1 x2 y2]
+
+doc/int1_layout.png is made with: render.py build/layout/int1.gds doc/int1_layout.png 800
+"""
 import sys
 import klayout.db as db
 import klayout.lay as lay
