@@ -153,12 +153,16 @@ proc draw::mos {name type W L ng x y d g s b} {
 }
 
 # Close a row: its pins are kept for draw::finish, and its channel (one M5 track a net)
-# is reserved above it. Returns the y of the next row.
-proc draw::endrow {} {
+# is reserved above it. Nets in order take the lowest tracks in that order, the others
+# follow in the order of their first pin. Returns the y of the next row.
+proc draw::endrow {{order {}}} {
     variable rowpins
     variable rowtop
     variable rows
     set nets {}
+    foreach n $order {
+        if {[lsearch -exact -index 0 $rowpins $n] >= 0} { lappend nets $n }
+    }
     foreach pn $rowpins {
         if {[lsearch -exact $nets [lindex $pn 0]] < 0} { lappend nets [lindex $pn 0] }
     }
@@ -178,11 +182,13 @@ proc draw::feed {net y level x} {
 # Route every row: M4 risers from the pins to the tracks, and one M4 trunk in the left
 # margin for every net that more than one row or feed needs. Ports are labelled on their
 # trunk, or on their track when one row holds the whole net. Probes are inner nets that
-# the benches read, labelled on their trunk without a port.
-proc draw::finish {xmargin ports {probes {}}} {
+# the benches read, labelled on their trunk without a port. Trunks of the nets in order
+# come first, next to the rows.
+proc draw::finish {xmargin ports {probes {}} {order {}}} {
     variable rows
     variable feeds
     set uses {}
+    foreach n $order { dict set uses $n 0 }
     foreach r $rows {
         foreach n [lindex $r 1] { dict incr uses $n }
     }

@@ -18,6 +18,19 @@ proc abba {name type W L ng n x y a b} {
     return $x
 }
 
+# CMFB transmission gates: number, switched node, phase and far node, for each gate.
+# Phase and far node name nets of the amplifier dict n unless they are its own (vbn).
+proc cmfbsw {x y gates n} {
+    foreach {k a phase far} $gates {
+        set g [dict get $n $phase]
+        set gb [dict get $n ${phase}b]
+        set b [expr {[dict exists $n $far] ? [dict get $n $far] : $far}]
+        set x [draw::mos m$k sg13_lv_nmos 0.5 0.13 1 $x $y $a $g $b [dict get $n vss]]
+        set x [draw::mos m[expr {$k + 1}] sg13_lv_pmos 1 0.13 1 $x $y $a $gb $b [dict get $n vdd]]
+    }
+    return $x
+}
+
 # OTA1 in five device rows and one row of its capacitors and bias resistor. Every
 # differential pair of devices is split in two halves placed A B B A, so that both sides
 # share one centroid along the row. n is a dict of the amplifier's outer nets.
@@ -33,7 +46,8 @@ proc ota {x0 y n} {
     set x [draw::mos m17 sg13_lv_nmos 20 1 2 $x $y boostn fn $vss $vss]
     set x [draw::mos m6 sg13_lv_nmos 9.6 1 1 $x $y vbn vbn $vss $vss]
     set x [draw::mos m10 sg13_lv_nmos 9.6 1 1 $x $y vbpc vbn $vss $vss]
-    set y [draw::endrow]
+    # tracks mirrored about the CMFB gate
+    set y [draw::endrow [list $outp boostp fp vbn $cmctl $vss fn boostn $outn]]
 
     # row 2: PMOS current sources of the output branches, 16-finger segments
     set x [abba m22 sg13_lv_pmos 1024 1 128 8 $x0 $y [list up $ibias $vdd $vdd] [list un $ibias $vdd $vdd]]
@@ -41,7 +55,8 @@ proc ota {x0 y n} {
 
     # row 3: PMOS cascodes
     set x [abba m20 sg13_lv_pmos 1024 1 128 8 $x0 $y [list $outp vbpc up $vdd] [list $outn vbpc un $vdd]]
-    set y [draw::endrow]
+    # each output between its own cascode source and the common gate
+    set y [draw::endrow [list up $outp vbpc $outn un]]
 
     # row 4: tail source, bias mirror and booster loads
     set x $x0
@@ -54,27 +69,27 @@ proc ota {x0 y n} {
     set x [abba m24 sg13_lv_pmos 64 1 8 1 $x $y [list boostp $ibias $vdd $vdd] [list boostn $ibias $vdd $vdd]]
     set y [draw::endrow]
 
-    # row 5: input pair in its own well on the tail, then the CMFB switches
+    # row 5: input pair in its own well on the tail, then the switched-capacitor CMFB.
+    # The CMFB is mirrored about its centre, with each capacitor beside its switches,
+    # so that its switched nodes stay in this row: their wiring would otherwise be of the
+    # size of the 7 um capacitors themselves, and unequal between the two sides.
     set x $x0
     set x [abba m12 sg13_lv_pmos 360 0.5 36 2 $x $y [list fn $inp tail tail] [list fp $inn tail tail]]
-    foreach {k a g gb b} [list 30 ap $p1 $p1b $vcm  32 an $p1 $p1b $vcm  34 ag $p1 $p1b vbn \
-                               36 ap $p2 $p2b $outp  38 an $p2 $p2b $outn  40 ag $p2 $p2b $cmsense \
-                               42 bp $p2 $p2b $vcm  44 bn $p2 $p2b $vcm  46 bg $p2 $p2b vbn \
-                               48 bp $p1 $p1b $outp  50 bn $p1 $p1b $outn  52 bg $p1 $p1b $cmsense] {
-        set x [draw::mos m$k sg13_lv_nmos 0.5 0.13 1 $x $y $a $g $b $vss]
-        set x [draw::mos m[expr {$k + 1}] sg13_lv_pmos 1 0.13 1 $x $y $a $gb $b $vdd]
-    }
+    set x [expr {$x + 2.0}]
+    set x [cmfbsw $x $y {36 ap p2 outp  48 bp p1 outp  30 ap p1 vcm  42 bp p2 vcm} $n]
+    set x [draw::cap c4 7.07 7.07 $x $y ap ag]
+    set x [draw::cap c6 7.07 7.07 $x $y bp bg]
+    set x [draw::cap c2 10 10 $x $y $outp $cmsense]
+    set x [cmfbsw $x $y {34 ag p1 vbn  40 ag p2 cmsense  46 bg p2 vbn  52 bg p1 cmsense} $n]
+    set x [draw::cap c3 10 10 $x $y $outn $cmsense]
+    set x [draw::cap c7 7.07 7.07 $x $y bn bg]
+    set x [draw::cap c5 7.07 7.07 $x $y an ag]
+    set x [cmfbsw $x $y {44 bn p2 vcm  32 an p1 vcm  50 bn p1 outn  38 an p2 outn} $n]
     set y [draw::endrow]
 
-    # row 6: bias decoupling, CMFB capacitors and the cascode bias resistor
+    # row 6: bias decoupling and the cascode bias resistor
     set x $x0
     set x [draw::cap c1 18 18 $x $y vbn $vss]
-    set x [draw::cap c2 10 10 $x $y $outp $cmsense]
-    set x [draw::cap c3 10 10 $x $y $outn $cmsense]
-    set x [draw::cap c4 7.07 7.07 $x $y ap ag]
-    set x [draw::cap c5 7.07 7.07 $x $y an ag]
-    set x [draw::cap c6 7.07 7.07 $x $y bp bg]
-    set x [draw::cap c7 7.07 7.07 $x $y bn bg]
     set x [draw::rppd r1 1 34 $x $y $vdd pcs]
     set x [expr {$x + 1.0}]
     draw::subtap $x [expr {$y + 1.0}] $vss
@@ -277,7 +292,8 @@ if {$top eq "int1"} {
     set y [switches 0 $y]
     set y [swboot 0 $y {sp_ vinp p1d p1db  sn_ vinn p1d p1db}]
     caparray 3 [expr {$y + 2.0}]
-    draw::finish -1.5 $ports {inp inn}
+    # trunks of each differential pair first, each side between quiet nets
+    draw::finish -1.5 $ports {inp inn} {vss x1p vdd x1n ib inp vcm inn vicm}
 } elseif {$top eq "ota1"} {
     set nets {inp inp inn inn outp outp outn outn cmsense cmsense cmctl cmctl vcm vcm
               p1 p1 p1b p1b p2 p2 p2b p2b ibias ibias vdd vdd vss vss}
