@@ -172,7 +172,7 @@ proc swboot {x0 y sides} {
 # with a linear gradient. DAC units go in pairs that are point-symmetric about the
 # centre (unit 0 in A column 0 with unit 1 in D column 7, unit 2 in A column 2 with
 # unit 3 in D column 5, and so on), so every even count of units keeps the centroid.
-# Dummies have their plates shorted, and the extractor drops them.
+# Dummies have their plates shorted, so the LVS drops them.
 proc caparray {x0 y0} {
     set px 24.0
     set py 32.0
@@ -205,7 +205,7 @@ proc caparray {x0 y0} {
             }
             draw::gen $name cap_cmim $x $y w 20 l 20 doports 0
             set cx [expr {$x + 10.6}]
-            lassign [dict get $updown $j] upnet dnnet
+            set upnet [lindex [dict get $updown $j] 0]
             set dir [expr {$top eq $upnet ? 1 : -1}]
             set yl [tline $y0 $py $j $dir $top]
             if {$dir > 0} {
@@ -225,7 +225,6 @@ proc caparray {x0 y0} {
             draw::wire metal4 0.3 $bx $ty $bx $ly
             draw::via 3 4 $bx $ly
             if {$bot eq "x1$side"} {
-                variable ciline
                 if {![info exists ciline($j)] || $bx > $ciline($j)} { set ciline($j) $bx }
                 set ciy($j) $ly
             } else {
@@ -239,8 +238,7 @@ proc caparray {x0 y0} {
 
     # top-plate lines
     variable tlines
-    foreach {key net} [array get tlines] {
-        lassign [split $key ,] yl
+    foreach {yl net} [array get tlines] {
         draw::feed $net $yl 6 [expr {$x0 + 9 * $px - 2.0}]
     }
 }
