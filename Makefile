@@ -33,12 +33,14 @@ build/int1/int1.spice: spice/int1.spice $(NETLISTS)
 # bootstrapped devices but which neither Magic nor the LVS compares as a device.
 layout: build/layout/int1.gds build/int1/int1_drawn.spice
 
-build/layout/int1.gds: layout/int1.tcl layout/draw.tcl layout/extblock.py
+build/layout/int1.gds: layout/int1.tcl layout/draw.tcl layout/extblock.py layout/check_wells.py \
+                       build/xschem/swboot.spice
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl \
 	  < /dev/null > magic.log 2>&1
 	@grep -q '^SIZE' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@ $@
+	$(PYTHON_EXE) layout/check_wells.py $@ build/xschem/swboot.spice
 
 build/int1/int1_drawn.spice: build/int1/int1.spice
 	grep -v -e cparasitic -e isolbox $< > $@
