@@ -95,6 +95,22 @@ rd2b_7 d2b_7_src d2b_7 100
 + v(t2p1)=0.6125 v(t2p3)=0.6375 v(t2p5)=0.6625 v(t2p7)=0.6875
 + v(t2m1)=0.5875 v(t2m3)=0.5625 v(t2m5)=0.5375 v(t2m7)=0.5125
 
+* cap_cmim holds its charge behind a 55 mohm resistor on an inner node, which
+* the .ic above does not reach; vcm sagged to 20 mV at the start without these
+.ic v(xlad.xc1.1)=0.6 v(xlad.xc1b.1)=0.6
+.ic v(xlad.xc2.1)=0.5125 v(xlad.xc3.1)=0.5375 v(xlad.xc4.1)=0.5625 v(xlad.xc5.1)=0.5875
+.ic v(xlad.xc6.1)=0.6125 v(xlad.xc7.1)=0.6375 v(xlad.xc8.1)=0.6625 v(xlad.xc9.1)=0.6875
+.ic v(xlad.xc10.1)=0.5125 v(xlad.xc11.1)=0.5375 v(xlad.xc12.1)=0.5625 v(xlad.xc13.1)=0.5875
+.ic v(xlad.xc14.1)=0.6125 v(xlad.xc15.1)=0.6375 v(xlad.xc16.1)=0.6625 v(xlad.xc17.1)=0.6875
+.ic v(xq1.xcmp0.xchgp.1)=0.6 v(xq1.xcmp0.xchgn.1)=0.6 v(xq1.xcmp0.xchgrp.1)=0.5125 v(xq1.xcmp0.xchgrn.1)=0.6875
+.ic v(xq1.xcmp1.xchgp.1)=0.6 v(xq1.xcmp1.xchgn.1)=0.6 v(xq1.xcmp1.xchgrp.1)=0.5375 v(xq1.xcmp1.xchgrn.1)=0.6625
+.ic v(xq1.xcmp2.xchgp.1)=0.6 v(xq1.xcmp2.xchgn.1)=0.6 v(xq1.xcmp2.xchgrp.1)=0.5625 v(xq1.xcmp2.xchgrn.1)=0.6375
+.ic v(xq1.xcmp3.xchgp.1)=0.6 v(xq1.xcmp3.xchgn.1)=0.6 v(xq1.xcmp3.xchgrp.1)=0.5875 v(xq1.xcmp3.xchgrn.1)=0.6125
+.ic v(xq1.xcmp4.xchgp.1)=0.6 v(xq1.xcmp4.xchgn.1)=0.6 v(xq1.xcmp4.xchgrp.1)=0.6125 v(xq1.xcmp4.xchgrn.1)=0.5875
+.ic v(xq1.xcmp5.xchgp.1)=0.6 v(xq1.xcmp5.xchgn.1)=0.6 v(xq1.xcmp5.xchgrp.1)=0.6375 v(xq1.xcmp5.xchgrn.1)=0.5625
+.ic v(xq1.xcmp6.xchgp.1)=0.6 v(xq1.xcmp6.xchgn.1)=0.6 v(xq1.xcmp6.xchgrp.1)=0.6625 v(xq1.xcmp6.xchgrn.1)=0.5375
+.ic v(xq1.xcmp7.xchgp.1)=0.6 v(xq1.xcmp7.xchgn.1)=0.6 v(xq1.xcmp7.xchgrp.1)=0.6875 v(xq1.xcmp7.xchgrn.1)=0.5125
+
 xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
 + t2m7 t2m5 t2m3 t2m1 t2p1 t2p3 t2p5 t2p7 vss ladder
 
@@ -240,12 +256,16 @@ while step < 4
     if abs(cmk) > abs(cmkick)
       let cmkick = cmk
     end
-    let tc0 = 200e-9 + j * 100e-9 + 100.2e-9
-    let tc1 = 200e-9 + j * 100e-9 + 200.2e-9
-    meas tran vcmhi max v(vcm) from=$&tc0 to=$&tc1
-    meas tran vcmlo min v(vcm) from=$&tc0 to=$&tc1
-    if vcmhi - vcmlo > vcmmove
-      let vcmmove = vcmhi - vcmlo
+* vcm movement from the fourth clock on, 500 ns after the uic start, when the
+* ladder has recovered from the start-up charge of the hold capacitors
+    if j > 2
+      let tc0 = 200e-9 + j * 100e-9 + 100.2e-9
+      let tc1 = 200e-9 + j * 100e-9 + 200.2e-9
+      meas tran vcmhi max v(vcm) from=$&tc0 to=$&tc1
+      meas tran vcmlo min v(vcm) from=$&tc0 to=$&tc1
+      if vcmhi - vcmlo > vcmmove
+        let vcmmove = vcmhi - vcmlo
+      end
     end
     let j = j + 1
   end

@@ -16,10 +16,14 @@ vrn vrn_src 0 pwl(0 0 100n 0.4)
 rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
 
-* clock n rises at 200 ns + n x 100 ns; reset holds both integrator sides for two clocks
+* clock n rises at 200 ns + n x 100 ns; reset holds both integrator sides for one clock
+* Reset loads vcm (the OTA outputs are tied to it), and vcm comes back with the
+* ladder's time constant while x2's common mode follows it through the
+* switched-capacitor CMFB a clock behind. The search therefore starts six clocks
+* after the release, when x2 sits within a few mV of the taps' common mode.
 vclk clk_src 0 pulse(0 {vdd} 200n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 {vdd} 425n {vdd} 425.2n 0)
+vrst rst_src 0 pwl(0 {vdd} 225n {vdd} 225.2n 0)
 rrst rst_src rst 50
 xinv rst rstb vdd vss inv
 
@@ -89,8 +93,8 @@ set num_threads=1
 save v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(vdd)
 + v(x2p) v(x2n) v(t2p1) v(t2m1)
 
-* Clock 4 + j tries comparator j. Its x2 is built in clock 3 + j from the x1
-* set at 60 ns of clock 2 + j and held for one clock, so x1 carries each
+* Clock 6 + j tries comparator j. Its x2 is built in clock 5 + j from the x1
+* set at 60 ns of clock 4 + j and held for one clock, so x1 carries each
 * clock's x2 step over 3.
 * The search keeps the x2 measured at each strobe, so the integrator's own
 * gain error only moves the trial points and never the result.
@@ -122,7 +126,7 @@ while step < 4
   while j < 8
     let dx1 = 0.4 * (x[j] - prev) / 3
     let ia = 4 * j + 4
-    let tp[ia] = 200e-9 + (2 + j) * 100e-9 + 60e-9
+    let tp[ia] = 200e-9 + (4 + j) * 100e-9 + 60e-9
     let tn[ia] = tp[ia]
     let tp[ia + 1] = vp
     let tn[ia + 1] = vn
@@ -141,7 +145,7 @@ while step < 4
   let tn[37] = vn
   alter @vx1p[pwl] = tp
   alter @vx1n[pwl] = tn
-  tran 1n 1.35u 0 10n uic
+  tran 1n 1.55u 0 10n uic
   if v(vdd)[length(v(vdd)) - 1] > 0.5
     let good = good + 1
   end
@@ -150,7 +154,7 @@ while step < 4
   let cmv = v(x2p) + v(x2n) - v(t2p1) - v(t2m1)
   let j = 0
   while j < 8
-    let tstrobe = 200e-9 + (4 + j) * 100e-9 + 0.2e-9
+    let tstrobe = 200e-9 + (6 + j) * 100e-9 + 0.2e-9
     let tread = tstrobe + 45e-9
     meas tran x2s find x2d at=$&tstrobe
     meas tran cms find cmv at=$&tstrobe
