@@ -17,9 +17,10 @@ rrn vrn_src vrn_mid 10
 lrn vrn_mid vrefn 1n
 
 * clock n rises at 200 ns + n x 100 ns; reset holds both integrator sides for one clock
-* Reset loads vcm (the OTA outputs are tied to it), and vcm comes back with the
-* ladder's time constant while x2's common mode follows it through the
-* switched-capacitor CMFB a clock behind. The search therefore starts six clocks
+* vcm starts low, because the .ic below does not reach the inner node of the
+* ladder's cap_cmim, and reset loads it further (the OTA outputs are tied to
+* it). It comes back with the ladder's time constant while x2's common mode
+* follows it through the switched-capacitor CMFB a clock behind. The search therefore starts six clocks
 * after the release, when x2 sits within a few mV of the taps' common mode.
 vclk clk_src 0 pulse(0 {vdd} 200n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
