@@ -37,11 +37,13 @@ xkrp sinp kp vss rppd w=0.5e-6 l=1000e-6 m=1 b=0
 xkrn sinn kn vss rppd w=0.5e-6 l=1000e-6 m=1 b=0
 xkcp kp vss cap_cmim w=16e-6 l=16e-6 m=1
 xkcn kn vss cap_cmim w=16e-6 l=16e-6 m=1
-xkick kp kn refp refn clk kq kqb trk trkb vdd vss cmp
+xkick kp kn refp refn kclk kq kqb trk trkb vdd vss cmp
+vkclk skclk 0 pulse(0 {vdd} 10n 0.2n 0.2n 3n 50n)
+rkclk skclk kclk 50
 xlkq kq vss cparasitic C=100f
 xlkqb kqb vss cparasitic C=100f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 trtol=12
 
 .control
 set num_threads=1
@@ -49,15 +51,28 @@ save v(q) v(clk) v(vdd) v(kp) v(kn) v(trk) i(vdd)
 
 * Every trial decides a 20 mV input first and the trial input in the second
 * cycle, so the search sees the comparator's memory of its last decision.
-* The search runs once after a low and once after a high decision.
+* The search runs once after a low decision, over +/-40 mV to 0.02 mV, and
+* once after a high decision within 0.625 mV of the first trip point, where
+* any hysteresis inside the row's limits lies. A hysteresis beyond it reads
+* as the window's edge.
+* The kick copy rests in reset during the search.
+let vddv = @vdd[dc]
+alter @vkclk[pulse] = [ 0 0 10n 0.2n 0.2n 3n 50n ]
 let trip = vector(2)
 let side = 0
 while side < 2
   let prior = 0.02 * (2 * side - 1)
-  let lo = -0.04
-  let hi = 0.04
+  if side = 0
+    let lo = -0.04
+    let hi = 0.04
+    let steps = 12
+  else
+    let lo = trip[0] / 1000 - 0.000625
+    let hi = trip[0] / 1000 + 0.000625
+    let steps = 6
+  end
   let step = 0
-  while step < 13
+  while step < steps
     let mid = (lo + hi) / 2
     let vp0 = 0.6 + prior / 2
     let vn0 = 0.6 - prior / 2
@@ -65,7 +80,8 @@ while side < 2
     let vn = 0.6 - mid / 2
     alter @vinp[pwl] = [ 0 $&vp0 16e-9 $&vp0 16.2e-9 $&vp ]
     alter @vinn[pwl] = [ 0 $&vn0 16e-9 $&vn0 16.2e-9 $&vn ]
-    tran 50p 66n
+* a maximum step is given, since ngspice otherwise steps at the 50 ps print step
+    tran 50p 66n 0 1n
     let vh = 0.5 * v(vdd)[0]
     let qend = v(q)[length(v(q)) - 1]
     if qend > vh
@@ -85,13 +101,14 @@ echo "offset_mv = $&offset"
 echo "hysteresis_mv = $&hyst"
 
 * decision time, q low after the first evaluation, then 1 mV past the trip point
+alter @vkclk[pulse] = [ 0 $&vddv 10n 0.2n 0.2n 3n 50n ]
 let vp0 = 0.59
 let vn0 = 0.61
 let vp1 = 0.6 + (trip[0] + 1) / 2000
 let vn1 = 0.6 - (trip[0] + 1) / 2000
 alter @vinp[pwl] = [ 0 $&vp0 16e-9 $&vp0 16.2e-9 $&vp1 ]
 alter @vinn[pwl] = [ 0 $&vn0 16e-9 $&vn0 16.2e-9 $&vn1 ]
-tran 20p 100n
+tran 20p 100n 0 0.5n
 let vh = 0.5 * v(vdd)[0]
 meas tran tclk when v(clk)=$&vh rise=2
 meas tran tq when v(q)=$&vh rise=1 from=50n
