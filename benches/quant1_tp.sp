@@ -21,8 +21,8 @@ rx1p x1p_src x1p 200
 rx1n x1n_src x1n 200
 
 * phases from the clock generator, CLK through 50 ohm with 0.2 ns edges,
-* rising at 0.2 ns of every 100 ns period from 200 ns, after the ladder's
-* capacitors have charged from the uic start
+* rising at 0.2 ns of every 100 ns period from 200 ns; the island sits in p2
+* until then
 vclk clk_src 0 pulse(0 {vdd} 200.1n 0.2n 0.2n 49.8n 100n)
 rclk clk_src clk 50
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db l1 l2 trk1 trk1b trk2 trk2b vdd vss clkgen
@@ -39,7 +39,7 @@ xll2 l2 vss cparasitic C=100f
 xltrk2 trk2 vss cparasitic C=100f
 xltrk2b trk2b vss cparasitic C=100f
 
-* stage-2 bits, mid code (four ones), the upper four switch to ones for the last clock
+* stage-2 bits, mid code (four ones), the upper four switch to ones for clock 4
 vd2_0 d2_0_src 0 {vdd}
 rd2_0 d2_0_src d2_0 100
 vd2b_0 d2b_0_src 0 0
@@ -56,21 +56,21 @@ vd2_3 d2_3_src 0 {vdd}
 rd2_3 d2_3_src d2_3 100
 vd2b_3 d2b_3_src 0 0
 rd2b_3 d2b_3_src d2b_3 100
-vd2_4 d2_4_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
+vd2_4 d2_4_src 0 pwl(0 0 602.9n 0 603.1n {vdd} 702.9n {vdd} 703.1n 0)
 rd2_4 d2_4_src d2_4 100
-vd2b_4 d2b_4_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
+vd2b_4 d2b_4_src 0 pwl(0 0 1n {vdd} 602.9n {vdd} 603.1n 0 702.9n 0 703.1n {vdd})
 rd2b_4 d2b_4_src d2b_4 100
-vd2_5 d2_5_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
+vd2_5 d2_5_src 0 pwl(0 0 602.9n 0 603.1n {vdd} 702.9n {vdd} 703.1n 0)
 rd2_5 d2_5_src d2_5 100
-vd2b_5 d2b_5_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
+vd2b_5 d2b_5_src 0 pwl(0 0 1n {vdd} 602.9n {vdd} 603.1n 0 702.9n 0 703.1n {vdd})
 rd2b_5 d2b_5_src d2b_5 100
-vd2_6 d2_6_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
+vd2_6 d2_6_src 0 pwl(0 0 602.9n 0 603.1n {vdd} 702.9n {vdd} 703.1n 0)
 rd2_6 d2_6_src d2_6 100
-vd2b_6 d2b_6_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
+vd2b_6 d2b_6_src 0 pwl(0 0 1n {vdd} 602.9n {vdd} 603.1n 0 702.9n 0 703.1n {vdd})
 rd2b_6 d2b_6_src d2b_6 100
-vd2_7 d2_7_src 0 pwl(0 0 1102.9n 0 1103.1n {vdd})
+vd2_7 d2_7_src 0 pwl(0 0 602.9n 0 603.1n {vdd} 702.9n {vdd} 703.1n 0)
 rd2_7 d2_7_src d2_7 100
-vd2b_7 d2b_7_src 0 pwl(0 0 1n {vdd} 1102.9n {vdd} 1103.1n 0)
+vd2b_7 d2b_7_src 0 pwl(0 0 1n {vdd} 602.9n {vdd} 603.1n 0 702.9n 0 703.1n {vdd})
 rd2b_7 d2b_7_src d2b_7 100
 
 * the summing nodes, plates and hold capacitors start at their parked levels
@@ -97,7 +97,7 @@ rd2b_7 d2b_7_src d2b_7 100
 
 * cap_cmim holds its charge behind a 55 mohm resistor on an inner node, which
 * the .ic above does not reach; vcm sagged to 20 mV at the start without these
-.ic v(xlad.xc1.1)=0.6 v(xlad.xc1b.1)=0.6
+.ic v(xlad.xc1.1)=0.6 v(xlad.xc1b.1)=0.6 v(xlad.xc1c.1)=0.6
 .ic v(xlad.xc2.1)=0.5125 v(xlad.xc3.1)=0.5375 v(xlad.xc4.1)=0.5625 v(xlad.xc5.1)=0.5875
 .ic v(xlad.xc6.1)=0.6125 v(xlad.xc7.1)=0.6375 v(xlad.xc8.1)=0.6625 v(xlad.xc9.1)=0.6875
 .ic v(xlad.xc10.1)=0.5125 v(xlad.xc11.1)=0.5375 v(xlad.xc12.1)=0.5625 v(xlad.xc13.1)=0.5875
@@ -131,18 +131,25 @@ xld1_6 d1_6 vss cparasitic C=20f
 xld1_7 d1_7 vss cparasitic C=20f
 
 
-.options method=gear reltol=1e-3
-* Four halvings of a half-LSB window resolve each point to 0.06 LSB. A
-* reltol of 1e-3 cuts the time points by 2.4 against 1e-4, and its error in
-* the held voltages is far below that step.
+.options method=gear reltol=2e-3 trtol=15 klu
+* Three halvings of a one-LSB window leave each point within 0.06 LSB. reltol
+* 2e-3 and trtol 15 cut the time points by 2.3 against reltol 1e-3 and move the
+* held comparator inputs and vcm by under 0.2 mV at ss_cold. KLU gives the
+* same waveforms in two thirds of the time.
 
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7) v(q1p) v(q1n) v(vcm) v(vdd)
 + v(t1p1) v(t1m1)
 
-* Clock j (1 to 8) tries comparator j, clock 9 tries comparator 5 with the
-* stage-2 bits all ones. x1 changes at 60 ns of the clock before, in p2.
+* Trial j (0 to 7) tries comparator j, trial 8 tries comparator 4 with the
+* stage-2 bits all ones. Clock c holds trial order[c]. Trial 8 runs between
+* comparators 3 and 4, near the x1 of comparator 3, so neither it nor trial 4
+* follows more than a one-LSB step of x1, and the part of the last sample
+* left on q1 (a few % after a full-scale step at ss_cold) stays out of the
+* stage-2 step. x1 moves from 60 to 70 ns of the clock before, in p2, where
+* its edge costs time points and matters to nothing.
+compose order values 0 1 2 3 8 4 5 6 7
 let ideal = vector(9)
 let lo = vector(9)
 let hi = vector(9)
@@ -162,7 +169,7 @@ let vcmmove = 0
 let alpha = 0
 let good = 0
 let step = 0
-while step < 4
+while step < 3
   let x = (lo + hi) / 2
   let tp = vector(42)
   let tn = vector(42)
@@ -171,22 +178,23 @@ while step < 4
   let tp[3] = 0.6
   let tn[3] = 0.6
   let prev = 0
-  let j = 0
-  while j < 9
-    let ia = 4 * j + 4
-    let tp[ia] = 200e-9 + j * 100e-9 + 60e-9
+  let c = 0
+  while c < 9
+    let j = order[c]
+    let ia = 4 * c + 4
+    let tp[ia] = 100e-9 + c * 100e-9 + 60e-9
     let tn[ia] = tp[ia]
     let ia = ia + 1
     let tp[ia] = 0.6 + 0.2 * prev
     let tn[ia] = 0.6 - 0.2 * prev
     let ia = ia + 1
-    let tp[ia] = 200e-9 + j * 100e-9 + 60.2e-9
+    let tp[ia] = 100e-9 + c * 100e-9 + 70e-9
     let tn[ia] = tp[ia]
     let ia = ia + 1
     let tp[ia] = 0.6 + 0.2 * x[j]
     let tn[ia] = 0.6 - 0.2 * x[j]
     let prev = x[j]
-    let j = j + 1
+    let c = c + 1
   end
   let tp[40] = 2e-6
   let tp[41] = 0.6 + 0.2 * prev
@@ -194,7 +202,7 @@ while step < 4
   let tn[41] = 0.6 - 0.2 * prev
   alter @vx1p[pwl] = tp
   alter @vx1n[pwl] = tn
-  tran 1n 1196n 0 10n uic
+  tran 1n 1100.5n 0 10n uic
   if v(vdd)[length(v(vdd)) - 1] > 0.5
     let good = good + 1
   end
@@ -202,13 +210,14 @@ while step < 4
   let cmv = v(q1p) + v(q1n) - v(t1p1) - v(t1m1)
   let qdiff = v(q1p) - v(q1n)
   let xdiff = v(x1p) - v(x1n)
-  let j = 0
-  while j < 9
+  let c = 0
+  while c < 9
+    let j = order[c]
     let k = j
     if j = 8
       let k = 4
     end
-    let tread = 200e-9 + j * 100e-9 + 195e-9
+    let tread = 200e-9 + c * 100e-9 + 95e-9
     if k = 0
       meas tran dq find v(d1_0) at=$&tread
     end
@@ -238,8 +247,8 @@ while step < 4
     else
       let lo[j] = x[j]
     end
-    let tstrobe = 200e-9 + j * 100e-9 + 150.2e-9
-    let tkick = 200e-9 + j * 100e-9 + 151.2e-9
+    let tstrobe = 200e-9 + c * 100e-9 + 50.2e-9
+    let tkick = 200e-9 + c * 100e-9 + 51.2e-9
     if j = 0
       meas tran qlow find qdiff at=$&tstrobe
       meas tran xlow find xdiff at=$&tstrobe
@@ -258,24 +267,24 @@ while step < 4
     end
 * vcm movement from the fourth clock on, 500 ns after the uic start, when the
 * ladder has recovered from the start-up charge of the hold capacitors
-    if j > 2
-      let tc0 = 200e-9 + j * 100e-9 + 100.2e-9
-      let tc1 = 200e-9 + j * 100e-9 + 200.2e-9
+    if c > 2
+      let tc0 = 200e-9 + c * 100e-9 + 0.2e-9
+      let tc1 = 200e-9 + c * 100e-9 + 100.2e-9
       meas tran vcmhi max v(vcm) from=$&tc0 to=$&tc1
       meas tran vcmlo min v(vcm) from=$&tc0 to=$&tc1
       if vcmhi - vcmlo > vcmmove
         let vcmmove = vcmhi - vcmlo
       end
     end
-    let j = j + 1
+    let c = c + 1
   end
-* alpha from the q1 and x1 differences of the first and eighth clocks
+* alpha from the q1 and x1 differences of comparators 0 and 7
   let alpha = (qhigh - qlow) / (xhigh - xlow)
   destroy all
   let step = step + 1
 end
 
-if good < 4
+if good < 3
   echo "a transient of the search failed"
   quit 1
 end

@@ -8,8 +8,8 @@
 
 * C_x, 32 units per side, plates to x1 in p1 and to vcm in p2d
 * Units are the smallest valid MIM (7 um). The comparators' hold capacitors
-* bring alpha near 0.5, and the trim capacitors below set it there, because
-* the stage-1 taps sit at 0.5 (2k-9)/8 FS.
+* bring alpha to 0.5 without a trim capacitor, where the stage-1 taps sit at
+* 0.5 (2k-9)/8 FS.
 xcxp0 q1p cxp cap_cmim w=7u l=7u
 xcxp1 q1p cxp cap_cmim w=7u l=7u
 xcxp2 q1p cxp cap_cmim w=7u l=7u
@@ -79,109 +79,112 @@ xcxn31 q1n cxn cap_cmim w=7u l=7u
 * feedthrough of the two halves cancel near mid-supply. The swtg cell (16 and
 * 32 um) injected enough at p1 opening to lift the island 180 mV, and p2 then
 * dumped that charge and its own channel charge into vcm at every clock.
-* 8 um each side settles 2.4 pF to x1 or vcm within a phase at ss_cold
-xsxpn x1p p1 cxp vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xsxpp x1p p1b cxp vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-xsxcpn vcm p2d cxp vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xsxcpp vcm p2db cxp vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-xsxnn x1n p1 cxn vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xsxnp x1n p1b cxn vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-xsxcnn vcm p2d cxn vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xsxcnp vcm p2db cxn vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+* In p2, C_x is cleared through the park and plate gates in series. At 0.6 V
+* and ss_cold the PMOS does nearly all the work (8/8 um is 7.8 kohm, the NMOS
+* alone 68 kohm), so 8 um gates left 6% of the last sample on C_x, which
+* pulled the stage-2 step to -0.56 LSB. 16 um gates are twice as fast and
+* leave about 0.4%. Wider gates kick vcm harder at the p2 edges.
+xsxpn x1p p1 cxp vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+xsxpp x1p p1b cxp vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xsxcpn vcm p2d cxp vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+xsxcpp vcm p2db cxp vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xsxnn x1n p1 cxn vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+xsxnp x1n p1b cxn vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xsxcnn vcm p2d cxn vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+xsxcnp vcm p2db cxn vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
 
 * C_v, one unit per stage-2 bit and side: the plate takes the selected reference in p1
-* and vcm in p2d, both through balanced 1 um gates, because a 75 fF plate
-* settles in a few ns through them even at ss_cold.
+* through a balanced 4 um gate and vcm in p2d through a balanced 1 um gate, both
+* far faster than a phase on a 75 fF plate even at ss_cold.
 xsel2 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
 + r2p_0 r2p_1 r2p_2 r2p_3 r2p_4 r2p_5 r2p_6 r2p_7 r2n_0 r2n_1 r2n_2 r2n_3 r2n_4 r2n_5 r2n_6 r2n_7
 + vrefp vrefn vdd vss dacsel
 xcvp0 q1p cvp0 cap_cmim w=7u l=7u
 xcvn0 q1n cvn0 cap_cmim w=7u l=7u
-xsvprn0 r2p_0 p1 cvp0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp0 r2p_0 p1b cvp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn0 r2p_0 p1 cvp0 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp0 r2p_0 p1b cvp0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn0 vcm p2d cvp0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp0 vcm p2db cvp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn0 r2n_0 p1 cvn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp0 r2n_0 p1b cvn0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn0 r2n_0 p1 cvn0 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp0 r2n_0 p1b cvn0 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn0 vcm p2d cvn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp0 vcm p2db cvn0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcvp1 q1p cvp1 cap_cmim w=7u l=7u
 xcvn1 q1n cvn1 cap_cmim w=7u l=7u
-xsvprn1 r2p_1 p1 cvp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp1 r2p_1 p1b cvp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn1 r2p_1 p1 cvp1 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp1 r2p_1 p1b cvp1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn1 vcm p2d cvp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp1 vcm p2db cvp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn1 r2n_1 p1 cvn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp1 r2n_1 p1b cvn1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn1 r2n_1 p1 cvn1 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp1 r2n_1 p1b cvn1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn1 vcm p2d cvn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp1 vcm p2db cvn1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcvp2 q1p cvp2 cap_cmim w=7u l=7u
 xcvn2 q1n cvn2 cap_cmim w=7u l=7u
-xsvprn2 r2p_2 p1 cvp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp2 r2p_2 p1b cvp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn2 r2p_2 p1 cvp2 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp2 r2p_2 p1b cvp2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn2 vcm p2d cvp2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp2 vcm p2db cvp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn2 r2n_2 p1 cvn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp2 r2n_2 p1b cvn2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn2 r2n_2 p1 cvn2 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp2 r2n_2 p1b cvn2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn2 vcm p2d cvn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp2 vcm p2db cvn2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcvp3 q1p cvp3 cap_cmim w=7u l=7u
 xcvn3 q1n cvn3 cap_cmim w=7u l=7u
-xsvprn3 r2p_3 p1 cvp3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp3 r2p_3 p1b cvp3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn3 r2p_3 p1 cvp3 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp3 r2p_3 p1b cvp3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn3 vcm p2d cvp3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp3 vcm p2db cvp3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn3 r2n_3 p1 cvn3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp3 r2n_3 p1b cvn3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn3 r2n_3 p1 cvn3 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp3 r2n_3 p1b cvn3 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn3 vcm p2d cvn3 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp3 vcm p2db cvn3 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcvp4 q1p cvp4 cap_cmim w=7u l=7u
 xcvn4 q1n cvn4 cap_cmim w=7u l=7u
-xsvprn4 r2p_4 p1 cvp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp4 r2p_4 p1b cvp4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn4 r2p_4 p1 cvp4 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp4 r2p_4 p1b cvp4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn4 vcm p2d cvp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp4 vcm p2db cvp4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn4 r2n_4 p1 cvn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp4 r2n_4 p1b cvn4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn4 r2n_4 p1 cvn4 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp4 r2n_4 p1b cvn4 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn4 vcm p2d cvn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp4 vcm p2db cvn4 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcvp5 q1p cvp5 cap_cmim w=7u l=7u
 xcvn5 q1n cvn5 cap_cmim w=7u l=7u
-xsvprn5 r2p_5 p1 cvp5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp5 r2p_5 p1b cvp5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn5 r2p_5 p1 cvp5 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp5 r2p_5 p1b cvp5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn5 vcm p2d cvp5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp5 vcm p2db cvp5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn5 r2n_5 p1 cvn5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp5 r2n_5 p1b cvn5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn5 r2n_5 p1 cvn5 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp5 r2n_5 p1b cvn5 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn5 vcm p2d cvn5 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp5 vcm p2db cvn5 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcvp6 q1p cvp6 cap_cmim w=7u l=7u
 xcvn6 q1n cvn6 cap_cmim w=7u l=7u
-xsvprn6 r2p_6 p1 cvp6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp6 r2p_6 p1b cvp6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn6 r2p_6 p1 cvp6 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp6 r2p_6 p1b cvp6 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn6 vcm p2d cvp6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp6 vcm p2db cvp6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn6 r2n_6 p1 cvn6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp6 r2n_6 p1b cvn6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn6 r2n_6 p1 cvn6 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp6 r2n_6 p1b cvn6 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn6 vcm p2d cvn6 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp6 vcm p2db cvn6 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xcvp7 q1p cvp7 cap_cmim w=7u l=7u
 xcvn7 q1n cvn7 cap_cmim w=7u l=7u
-xsvprn7 r2p_7 p1 cvp7 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvprp7 r2p_7 p1b cvp7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvprn7 r2p_7 p1 cvp7 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvprp7 r2p_7 p1b cvp7 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvpcn7 vcm p2d cvp7 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvpcp7 vcm p2db cvp7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xsvnrn7 r2n_7 p1 cvn7 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsvnrp7 r2n_7 p1b cvn7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsvnrn7 r2n_7 p1 cvn7 vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xsvnrp7 r2n_7 p1b cvn7 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xmvncn7 vcm p2d cvn7 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xmvncp7 vcm p2db cvn7 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
-* summing nodes parked at vcm in p2; an NMOS alone is 41 kohm at ss_cold,
-* 8 um each side settles q1 within the phase
-xsqpn vcm p2 q1p vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xsqpp vcm p2b q1p vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-xsqnn vcm p2 q1n vss sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-xsqnp vcm p2b q1n vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1
+* summing nodes parked at vcm in p2
+xsqpn vcm p2 q1p vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+xsqpp vcm p2b q1p vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
+xsqnn vcm p2 q1n vss sg13_lv_nmos w=16u l=0.13u ng=2 m=1
+xsqnp vcm p2b q1n vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1
 
 * wiring
 xwqp q1p vss cparasitic C=20f
