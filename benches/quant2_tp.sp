@@ -120,7 +120,7 @@ save v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7) v(vdd)
 * gain error only moves the trial points and never the result. Steps come
 * out about 0.85 of nominal at ss_cold, so each trial is aimed with a straight
 * line fitted to all the x2 steps so far against their x1. The first trial
-* comes five clocks after the reset, when x2's common mode has come within a
+* comes six clocks after the reset, when x2's common mode has come within a
 * few mV of the taps'.
 let ideal = vector(8)
 let lo = vector(8)
@@ -136,7 +136,7 @@ compose order values 0 1 2 3 4 5 6 7 6 7 5 4 3 2 1 0 1 0 2 3 4 5 6 7 0 0
 let nbase = 24
 let ntrial = 26
 let last = ntrial - 1
-let first = 5
+let first = 6
 let tend = 200e-9 + (first + ntrial - 1) * 100e-9 + 50e-9
 
 * x1 ramps, one for each trial, first two from the ideal points
