@@ -3,12 +3,13 @@
 .include spice/dacsel.spice
 .include spice/quant2.spice
 .include spice/stage2.spice
-.options method=gear reltol=2e-3 trtol=15 gmin=1e-9 klu rshunt=1e9
+.options method=gear reltol=1e-3 trtol=15 gmin=1e-9 klu rshunt=1e9
 * Three halvings of a one-LSB window leave each point within 0.06 LSB when
-* every trial lands in its window. The tolerances are those of quant1_tp.
-* rshunt puts 1 nS from every node to ground (a few uV a clock on the floating
-* nodes), because one ss_cold search stopped at a clock edge on a singular
-* matrix in a ladder resistor without it.
+* every trial lands in its window. reltol 2e-3 was a third cheaper, but its
+* searches stopped with "timestep too small" behind the reference inductor
+* at a clock edge (at tt, and once at ss_cold). rshunt puts 1 nS from every
+* node to ground (a few uV a clock on the floating nodes), because that ss_cold
+* stop showed a singular matrix in a ladder resistor.
 
 * supply and references switched on at the uic start
 vsup vdd 0 pwl(0 0 1n {vdd})
