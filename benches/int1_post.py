@@ -1,5 +1,6 @@
 """Settling of the stage-1 integrator after a full-scale DAC step (post script of int1_settle)."""
 
+import argparse
 import os
 import pathlib
 import sys
@@ -10,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 
-RESET_CLOCK = 3           # nrst of benches/int1_settle.sp
+RESET_CLOCK = 3           # nrst of the schematic deck; the drawn deck passes its own
 SETTLING_CLOCKS = 2       # nstep - nrst
 FULL_SCALE_V = 0.4
 TOLERANCE_V = 1e-3 * FULL_SCALE_V
@@ -81,9 +82,15 @@ def figures(table, reset_clock=RESET_CLOCK, step_clock=None):
     }
 
 
-def main(directory):
+def main(directory, arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reset-clocks", type=int, default=RESET_CLOCK,
+                        help="nrst of the deck: the clock in which reset is released")
+    options = parser.parse_args(arguments)
+    if options.reset_clocks < 1:
+        parser.error("--reset-clocks must be 1 or more")
     table = measure.read_table(os.path.join(directory, "settle.txt"))
-    for name, value in figures(table).items():
+    for name, value in figures(table, reset_clock=options.reset_clocks).items():
         print(measure.figure_line(name, float(value)))
 
 

@@ -11,19 +11,22 @@ import int1_post
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.08
-STEP_START = 5 * 100e-9
+RESET_CLOCK = 3
+STEP_START = (RESET_CLOCK + 2) * 100e-9
 P2_CLOSE = 53.1e-9
 P2_OPEN = 100.6e-9
 TAU = 3e-9
 ONSET = 2e-12
 
 
-def synthetic(step_v=-0.4, tau=TAU, late_step_v=0.0, late_after=45e-9, codes=(4, 8)):
+def synthetic(step_v=-0.4, tau=TAU, late_step_v=0.0, late_after=45e-9, codes=(4, 8),
+              reset_clock=RESET_CLOCK):
     """A table like the bench's: x1 steps with one time constant from the instant p2 closes."""
     # a fine grid around the step, so that no sample falls between p2 crossing and the step's start
-    close = STEP_START + P2_CLOSE
+    step_start = (reset_clock + 2) * 100e-9
+    close = step_start + P2_CLOSE
     fine = close + np.arange(-1e-9, 1e-9, 1e-12)
-    time = np.union1d(np.arange(0, 0.62e-6, 0.02e-9), fine)
+    time = np.union1d(np.arange(0, step_start + 0.12e-6, 0.02e-9), fine)
     phase = np.mod(time, 100e-9)
     high = (phase >= P2_CLOSE) | ((phase < P2_OPEN - 100e-9) & (time > 100e-9))
     p2 = np.where(high, VDD, 0.0)
@@ -37,7 +40,7 @@ def synthetic(step_v=-0.4, tau=TAU, late_step_v=0.0, late_after=45e-9, codes=(4,
     low, high = codes
     if low not in (0, 4, 8) or high not in (0, 4, 8):
         raise ValueError("the bench code moves in groups of four bits")
-    count = np.where(time < STEP_START + 50.5e-9, low, high)
+    count = np.where(time < step_start + 50.5e-9, low, high)
     bits = {"v(d1lo)": np.where(count >= 4, VDD, 0.0), "v(d1hi)": np.where(count >= 8, VDD, 0.0)}
 
     table = {
@@ -48,7 +51,7 @@ def synthetic(step_v=-0.4, tau=TAU, late_step_v=0.0, late_after=45e-9, codes=(4,
         "v(xint.inp)": np.full_like(time, 0.31),
         "v(xint.inn)": np.full_like(time, 0.33),
         "v(vdd)": np.full_like(time, VDD),
-        "v(vcm)": np.where(time < 310e-9, 0.597, 0.604),
+        "v(vcm)": np.where(time < reset_clock * 100e-9 + 10e-9, 0.597, 0.604),
     }
     table.update(bits)
     return table
@@ -127,10 +130,10 @@ def write_table(path, table, names):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run_post(directory):
+def run_post(directory, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
-    return subprocess.run([sys.executable, str(BENCHES / "int1_post.py")], env=environment,
-                          capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(BENCHES / "int1_post.py"), *arguments],
+                          env=environment, capture_output=True, text=True)
 
 
 def table_names():
@@ -170,3 +173,33 @@ def test_the_script_fails_on_a_cut_table(tmp_path):
     write_table(tmp_path / "settle.txt", {name: values[keep] for name, values in table.items()}, table_names())
     result = run_post(tmp_path)
     assert result.returncode != 0
+
+
+def test_a_later_reset_release_moves_every_window():
+    table = synthetic(reset_clock=6, tau=4e-9)
+    result = int1_post.figures(table, reset_clock=6)
+    assert result["settle_ns"] == pytest.approx(one_pole_settling_ns(4e-9), abs=0.01)
+    assert result["step_fs"] == pytest.approx(-1.0, abs=1e-4)
+    assert result["vcm_reset_shift_mv"] == pytest.approx(-7.0, abs=1e-6)
+
+
+def test_the_default_reset_clock_misses_a_later_step():
+    # the clock before the default step clock holds no code change, so it fails rather than
+    # measuring the wrong clock
+    with pytest.raises(ValueError, match="code"):
+        int1_post.figures(synthetic(reset_clock=6))
+
+
+def test_the_script_takes_the_reset_clock(tmp_path):
+    write_table(tmp_path / "settle.txt", synthetic(reset_clock=6), table_names())
+    result = run_post(tmp_path, "--reset-clocks", "6")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["settle_ns"]) == pytest.approx(one_pole_settling_ns(TAU), abs=0.1)
+    assert float(printed["step_fs"]) == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_the_script_fails_on_the_wrong_reset_clock(tmp_path):
+    write_table(tmp_path / "settle.txt", synthetic(reset_clock=6), table_names())
+    assert run_post(tmp_path).returncode != 0
+    assert run_post(tmp_path, "--reset-clocks", "0").returncode != 0
