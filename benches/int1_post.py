@@ -19,6 +19,8 @@ TOLERANCE_V = 1e-3 * FULL_SCALE_V
 # each bench comparator drives four select inputs, bits 0 to 3 and bits 4 to 7
 CODE_BITS = ["v(d1lo)"] * 4 + ["v(d1hi)"] * 4
 
+SETTLING_FIGURES = ("settle_ns", "step_fs")
+
 # the final value is read this long before p2 opens, clear of the opening edge
 OPEN_MARGIN_S = 0.2e-9
 
@@ -86,11 +88,19 @@ def main(directory, arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--reset-clocks", type=int, default=RESET_CLOCK,
                         help="nrst of the deck: the clock in which reset is released")
+    parser.add_argument("--settling-only", action="store_true",
+                        help="print settle_ns and step_fs only, for a deck that starts int1 from zero")
     options = parser.parse_args(arguments)
     if options.reset_clocks < 1:
         parser.error("--reset-clocks must be 1 or more")
     table = measure.read_table(os.path.join(directory, "settle.txt"))
-    for name, value in figures(table, reset_clock=options.reset_clocks).items():
+    results = figures(table, reset_clock=options.reset_clocks)
+
+    # From a zero start int1's common mode still drifts by millivolts a clock when reset is
+    # released, so the common-mode figures would describe the bench's start, not the design.
+    if options.settling_only:
+        results = {name: results[name] for name in SETTLING_FIGURES}
+    for name, value in results.items():
         print(measure.figure_line(name, float(value)))
 
 

@@ -5,7 +5,7 @@
 .include spice/quant2.spice
 .include spice/int2.spice
 .include spice/stage2.spice
-.param nrst=5
+.param nrst=3
 * tran stops 20 ns after the step clock; keep it in step with nrst and int1_post.py's argument
 .param nstep={nrst + 2}
 .param vicm_in=0.6
@@ -58,7 +58,7 @@ alterparam start_xs2_xint2_xota_vbpc = $&value
 let value = v(xs2.xint2.xota.pcs)[last]
 alterparam start_xs2_xint2_xota_pcs = $&value
 reset
-tran 0.1n 820n 0 1n uic
+tran 0.1n 620n 0 1n uic
 rusage all
 set wr_vecnames
 set wr_singlescale

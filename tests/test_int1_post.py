@@ -203,3 +203,12 @@ def test_the_script_fails_on_the_wrong_reset_clock(tmp_path):
     write_table(tmp_path / "settle.txt", synthetic(reset_clock=6), table_names())
     assert run_post(tmp_path).returncode != 0
     assert run_post(tmp_path, "--reset-clocks", "0").returncode != 0
+
+
+def test_settling_only_leaves_out_the_common_mode_figures(tmp_path):
+    write_table(tmp_path / "settle.txt", synthetic(), table_names())
+    result = run_post(tmp_path, "--reset-clocks", "3", "--settling-only")
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(printed) == {"settle_ns", "step_fs"}
+    assert float(printed["settle_ns"]) == pytest.approx(one_pole_settling_ns(TAU), abs=0.1)
