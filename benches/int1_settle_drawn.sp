@@ -14,8 +14,11 @@
 .include benches/int1_settle_blocks.inc
 
 * int1 starts from zero
-* Its extracted capacitors have no inner node that an .ic could reach, so int1 gets no .ic at all.
-* The reset clocks charge its summing nodes and CMFB capacitors instead.
+* Its extracted capacitors have no inner node that an .ic could reach, so int1 gets no .ic at all
+* and the reset clocks charge its summing nodes and CMFB capacitors instead. The CMFB settles
+* within two clocks, while the input common mode still drifts by a few mV a clock, which moves
+* the settling time by less than 0.1 ns (29.79, 29.87 and 29.83 ns at ss_cold with three, five
+* and eight reset clocks), so three do.
 
 .control
 set num_threads=1
