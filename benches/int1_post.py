@@ -1,5 +1,6 @@
 """Settling of the stage-1 integrator after a full-scale DAC step (post script of int1_settle)."""
 
+import argparse
 import os
 import pathlib
 import sys
@@ -10,13 +11,15 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 
-RESET_CLOCK = 3           # nrst of benches/int1_settle.sp
+RESET_CLOCK = 3           # nrst of the schematic deck; the drawn deck passes its own
 SETTLING_CLOCKS = 2       # nstep - nrst
 FULL_SCALE_V = 0.4
 TOLERANCE_V = 1e-3 * FULL_SCALE_V
 
 # each bench comparator drives four select inputs, bits 0 to 3 and bits 4 to 7
 CODE_BITS = ["v(d1lo)"] * 4 + ["v(d1hi)"] * 4
+
+SETTLING_FIGURES = ("settle_ns", "step_fs")
 
 # the final value is read this long before p2 opens, clear of the opening edge
 OPEN_MARGIN_S = 0.2e-9
@@ -81,9 +84,23 @@ def figures(table, reset_clock=RESET_CLOCK, step_clock=None):
     }
 
 
-def main(directory):
+def main(directory, arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reset-clocks", type=int, default=RESET_CLOCK,
+                        help="nrst of the deck: the clock in which reset is released")
+    parser.add_argument("--settling-only", action="store_true",
+                        help="print settle_ns and step_fs only, for a deck that starts int1 from zero")
+    options = parser.parse_args(arguments)
+    if options.reset_clocks < 1:
+        parser.error("--reset-clocks must be 1 or more")
     table = measure.read_table(os.path.join(directory, "settle.txt"))
-    for name, value in figures(table).items():
+    results = figures(table, reset_clock=options.reset_clocks)
+
+    # From a zero start int1's common mode still drifts by millivolts a clock when reset is
+    # released, so the common-mode figures would describe the bench's start, not the design.
+    if options.settling_only:
+        results = {name: results[name] for name in SETTLING_FIGURES}
+    for name, value in results.items():
         print(measure.figure_line(name, float(value)))
 
 
