@@ -13,8 +13,9 @@ and the output V1 carries the input delayed by one clock, with stage 1's quantiz
 shaped to second order. Stage 2 decides first, in the first few nanoseconds of the clock, so its
 feedback charge must settle at q1 before stage 1 latches at the falling clock edge.
 
-This is the second transistor cut: every block is a schematic, no layout is drawn yet, and the
-rows still open are listed with their figures in the README's results and in `signoff/pending`.
+This is the third transistor cut. The first integrator is drawn and signed off from its extracted
+layout, every other block is a schematic, and the rows still open are listed with their figures in
+the README's results and in `signoff/pending`.
 
 ## Ports
 
@@ -83,7 +84,7 @@ and not into x1 through C_x.
 | swboot | schematic | bootstrap for one input side, eight sampling NMOS in an isolated p-well |
 | swn, swp, swtg | schematic | NMOS, PMOS and transmission-gate unit switches |
 | cmp | schematic | StrongARM with two input pairs, a track-and-hold on each of its four gates, a NAND set-reset latch and a two-inverter buffer for the DAC select |
-| ladder | schematic | two strings of 64 rppd segments from vrefn to vrefp (about 17 uA), decoupled taps, both midpoints on vcm with 15 pF |
+| ladder | schematic | two strings of 32 rppd segments from vrefn to vrefp (about 18 uA), decoupled taps, both midpoints on vcm with about 22 pF |
 | inv, nor2, clkgen | schematic | gates and the non-overlapping clock generator with delayed phases, strobes and the comparators' track phases |
 | dacsel | SPICE | reference select of one DAC bit, driven by the comparator latch |
 | int1, int2 | SPICE | unit arrays, switches, OTA, reset shorts |
@@ -100,6 +101,28 @@ of 188 fF against Ci2 of 0.5 pF give g/2 = 3. The stage-2 DAC copy and C_v take 
 from the same data-driven select (`dacsel`) through a transmission gate on the phase. The select
 pair only moves while that gate is open in the other phase, so the unit never sees the select
 glitch.
+
+## Layout of the first integrator
+
+![int1 layout](int1_layout.png)
+
+int1 is drawn in Magic by `layout/int1.tcl` (`make layout`) from the kit's device generators, with
+straight metal from the script and no router. It measures 437 x 448 um (0.196 mm2). OTA1 takes five
+rows at the top, each differential pair split into segments placed A B B A. Below it are the unit
+switches in one row and the two bootstrapped switches, each in its own isolated p-well (deep n-well
+ring over the buried layer). The 32 capacitor units of 20 x 20 um (eight input and DAC units and
+eight Ci1 units per side) form a 4 x 8 common-centroid array inside a ring of dummies, so that
+a1 = Cs/Ci1 and the two sides track to first order across gradients. Every int1 port is labelled
+on metal in the top cell.
+
+The layout passes the kit's KLayout DRC deck with no marker and matches its schematic in Magic and
+Netgen. Neither tool knows the kit's isolbox, so the schematic that the layout is compared with
+leaves it out, and `layout/check_wells.py` checks instead that each bootstrapped switch has one
+isolated well holding exactly its twelve NMOS devices. The extracted netlist therefore carries no
+well diodes on the bootstrapped sources. `signoff/int1.toml` simulates int1_settle on the
+extracted netlist (capacitance only) at every corner. The whole-modulator runs still use the
+schematic int1, because the extraction keeps every gate finger as its own device (1111 MOS
+instances against about 150), which more than doubles the cost of a run.
 
 ## Noise
 

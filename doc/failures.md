@@ -235,8 +235,9 @@ into vcm, and the unbalanced p2 switches draw their own channel charge from it. 
 transmission gates (equal NMOS and PMOS widths, 8/8 um on the x1 plate, the vcm plate and the q1
 park) brought vcm's movement to 2.6 to 4.5 mV and q1's common-mode error under 3.6 mV at every
 corner in the quant1 bench. The same change put 1/1 um gates on the C_v references, which at
-ss_cold no longer charge the plates within p1 (quant1_v2 -0.56, alpha 0.490). That version is not
-in the modulator yet; the C_v gates need widening (4/4 um is the next try) before it goes in.
+ss_cold no longer charge the plates within p1 (quant1_v2 -0.56, alpha 0.490). The cause turned out
+to be the island gates themselves (below), and 16/16 um island gates with 4/4 um C_v reference
+gates are now in the modulator.
 
 **An `.ic` on a MIM node does nothing.** cap_cmim keeps its charge on an inner node behind 55 mOhm,
 so `.ic v(vcm)` left vcm starting near 0 V, and the ladder was still charging during the first
@@ -303,6 +304,30 @@ bootstrap, so the cause is more likely in what changed around it (the track-and-
 the clock generator's new phases, the OTAs) than in the well diode that ngspice names. This is not
 mended.
 
+The third cut looked for the cause on the tt +0.3 FS run, which stopped at 3.7511 us every time, and
+on the ff_cold -0.5 FS run, which stopped at 2.5 us. The diode that ngspice names is a detector and
+not the cause: with a gmin of 1e-9 S and an abstol of 1e-10 A, its convergence test fails whenever
+a Newton iterate moves the well node by more than 0.1 V. The stopped runs print thousands of
+warnings that the ladder's r3_cmc resistors are beyond their vmax, and singular matrices at a
+ladder resistor's inner node or a ladder tap, so the iterates run wild around the ladder and the
+references first. What was run, each on the cases named:
+- the isolbox without its series resistors, and without them and its breakdown: tt +0.3 FS
+  stopped earlier, at 1.45 us;
+- the default gmin: tt +0.3 FS ran past 3.75 us and stopped at 5.25 us, ff_cold at 2.9 us;
+- reltol 2e-3 with trtol 40, which cuts the Newton iterations by 56%: stopped within 0.3 to 2.5 us;
+- the rppd with its r3_cmc thermal node grounded (self-heating is off in the kit): the same codes,
+  with x1 within 20 uV, but tt +0.3 FS stopped at 5.75 us and ff_cold at 2.5 and 5.5 us;
+- 15 pF of decoupling on each reference: ff_cold stopped at 0.6 us, at vrefp;
+- the ladder with plain resistors, as a diagnosis only: tt +0.3 FS ran past 3.75 us, and quant2_tp
+  at tt, which stops at 2.5 us behind the reference inductor, ran through;
+- the ladder with 32 units of 5 um per string instead of 64 of 2.5 um: quant2_tp at tt ran
+  through, but the whole modulator still stopped at ss_cold -0.5 FS (2.35 us, singular matrix at a
+  ladder tap) and tt +0.5 FS (2.45 us). The ladder keeps the 32 units, which give the same taps.
+None of these is a cure. ngspice's snapshots (snsave and snload) resume a run exactly, history
+included, so they would stop at the same place. The next step is a restart from every node
+voltage at a quiet instant before the stop (the low half of the clock), with the sources shifted in
+time, which starts the integration history afresh.
+
 **The power of one run read 5e15 mW.** Power is now the charge of each source counted over each
 clock, and a clock with a non-finite charge or an impossible mean fails the run.
 
@@ -313,3 +338,70 @@ exact. The loop then rings with x2 up to 2.76 FS, beyond the 2 FS that the plan 
 of the 128 window clocks break the 0.1 FS tolerance of the loop-equation check. s2fb shows the same
 at 0.84 of ideal at ss_hot. The cause (OTA2 slewing or its swing at the extremes of x2) is not
 measured yet.
+
+**8/8 um island gates left about 6% of the last sample on C_x at ss_cold.** In p2, C_x is cleared
+through the park gate and the plate gate in series. At 0.6 V and ss_cold the PMOS does nearly all
+the work: an 8/8 um gate is 7.8 kOhm, its NMOS alone 68 kOhm. This pulled the stage-2 step of
+quant1 to -0.56 LSB and alpha to 0.490. The 4/4 um C_v reference gates gave the same -0.56, so they
+were not the cause. The island gates are now 16/16 um.
+
+**24/24 um island gates kicked vcm by 6.2 mV at ff_cold.** 16/16 um gates and a third 7 pF
+capacitor on vcm (about 22 pF in all) give 2.2 to 3.4 mV at every corner.
+
+**quant1's stage-2 trial came right after a full-scale step** and read -0.875 LSB at ss_cold,
+because q1 keeps about 3% of the previous sample. The trial now runs beside comparator 3 and reads
+-1.00 LSB at every corner.
+
+**cmp_offset stepped at 50 ps.** `tran 50p 66n` without a maximum step lets ngspice take
+min(tstep, tstop/50). With a maximum step the run went from 85 to 29 CPU s.
+
+**x2's common mode was 16.7 mV off five clocks after reset at ss_hot** in quant2_tp, and 6.0 mV at
+six. The search starts at six clocks. An `.ic` on OTA2's CMFB and bias did not speed up the
+recovery, so it was dropped.
+
+**The int1 reset rows were made by the bench's own start.** Starting from zero with uic, vcm
+charged through the ladder and was still rising 5.5 mV between clocks 9 and 15, and OTA1's
+switched-capacitor CMFB removes only about a third of its error each clock. int1_settle and s2fb now
+start every slow capacitor at its working charge (`.ic` on the MIM inner node) and take the bias
+values from a 300 ns first run with the clock stopped. The OTAs' inner nodes still start at zero, so
+x1 surges at start and vcm recovers from 618 mV, and int1_vcm_reset stays open. Setting only vcm did
+not work: the ladder taps and 3 pF of hold capacitors at 0 V pulled it from 600 to 520 mV in 1 ns.
+
+**ngspice refuses a parameter `.ic` on a missing node.** A constant `.ic` on a node that does not
+exist is only a warning, but `{expression}` on one is ".ic syntax error". The extracted int1 names
+its capacitors X28, X39 and so on, so the settling bench's inner-node `.ic` lines broke every
+extracted run until the drawn int1 got its own start.
+
+## Layout
+
+**Port labels failed with an empty error.** Magic's Tcl renames Tk's `label`, so `::label` inside
+a namespace fails without a message. The script calls `magic::label`.
+
+**Devices landed off their place.** `magic::gencell` does not put the cell's corner at the cursor
+box, so each device is moved into place after it is generated.
+
+**The generator's guard rings broke pSD.j.** With the bottom gate contacts off, the ring comes
+within 0.3 um of the gate ends. The devices have no generator ring and a tap column each instead.
+
+**Gate pads broke M1.b and M2.b.** The generator's gate pads violate M1.b unless `conn_gates 1`
+joins them, and at l = 1 um its gate vias sit 0.105 um from the source and drain M2. The script
+draws `viagate 0` and one via on an M1 stub above the gates.
+
+**Lone via pads broke the minimum areas** on M2, M3 and M5, so pads are 0.38 um square.
+
+**Long PMOS broke LU.a** (p+ more than 20 um from a well tie). Large PMOS are split into 16- or
+24-finger segments with a tap at both ends.
+
+**Narrow fingers broke pSD.k, NW.e and M1.d.** Taps are at least 0.8 um long, the well is drawn over
+the tap and the column M1 is lengthened.
+
+**The isolated p-well broke nmosi.b, nmosi.c, NW.f and nmosi.d.** The kit's deep n-well routine
+overlaps its ring with the buried layer by only 0.365 um, so the buried layer is grown by 0.3 um,
+and the well box starts 1.4 um below the devices.
+
+**An rppd came out with both ends on one net.** Both pins had straight risers at the same x. The
+lower end now jogs 1 um on M3.
+
+**The first extraction loaded OTA1's CMFB.** With its capacitors a row away from their switches,
+the switched nodes carried 80 to 114 fF of wiring, unequal between the sides. The capacitors now sit
+beside their switches, mirrored, which leaves 33 to 58 fF.
