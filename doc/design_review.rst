@@ -152,7 +152,7 @@ Review of the first transistor cut
      - Both ff_cold whole-modulator runs stall with "timestep too small" in the isolated-well
        diode, whose series resistors leave an internal node without capacitance.
      - A cure on the simulation side that keeps the circuit, checked on every corner and input.
-     - abstol 1e-10 A and vntol 10 uV in ``benches/mod_bench.inc``; ``dc_corners`` at ff_cold in the sign-off run.
+     - Not cured. abstol 1e-10 A and vntol 10 uV in ``benches/mod_bench.inc`` ran the first case through, but most runs still stop at a clock edge; the diode is only where ngspice notices the failed iterates, which start around the ladder and references (doc/failures.md). ``dc_corners`` and the other whole-modulator rows stand in ``signoff/pending``.
    * - DR-19
      - major
      - A whole-modulator run cost 19 CPU minutes at ss_cold, and twelve of them made CI 62 to

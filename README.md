@@ -77,8 +77,8 @@ quantizer benches take 10 to 15 CPU minutes a corner. These are listed as misses
 
 ## Tools
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy
-and pytest, and `signoff`, the sign-off command that judges the benches against the
+The project needs ngspice 45, xschem, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with NumPy, pytest and KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the sign-off command that judges the benches against the
 specification's limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every failing item is listed in `signoff/pending`.
 
@@ -93,9 +93,14 @@ Run the project's tests:
 
     make test
 
-`make signoff` runs the sign-off of the modulator (`signoff/sagebrush.toml`); the first
-integrator has a configuration of its own (`signoff/int1.toml`), which holds the settling row that
-is to be judged on the extracted layout. `.ci/run` is what CI runs: it builds the netlists, runs the
+Draw the first integrator in Magic from `layout/int1.tcl` and write build/layout/int1.gds, with
+the schematic it is compared with (`make netlist` does this too):
+
+    make layout
+
+`make signoff` runs the sign-off of the modulator (`signoff/sagebrush.toml`). The first
+integrator has a configuration of its own (`signoff/int1.toml`), which checks its layout (DRC,
+LVS, a planted layout fault) and simulates its settling on the extracted netlist. `.ci/run` is what CI runs: it builds the netlists, runs the
 tests and then both configurations.
 
 Run each block's shortest bench at the crossings of the specification's ranges (fast and hot at
