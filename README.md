@@ -24,56 +24,61 @@ budgets are described in [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` of commit d278d47 in a clean clone on
-2026-12-21 (8 cores), on the transistor schematics (no layout is drawn yet). "Worst" is the worst
+Every figure below comes from one CI run, `.ci/run` of commit 522f67e in a clean clone on
+2026-12-21 (8 cores). The first integrator's settling is also simulated from its extracted layout
+(signoff/int1.toml); every other figure is on the transistor schematics. "Worst" is the worst
 value over the corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Rows not met stand
 in `signoff/pending` with their reasons, and doc/failures.md says what was tried.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| int1 settling to 0.1% of a full-scale step | 40 ns | 31.6 ns | ss_hot (22.0 at tt) | met, schematic; extracted row open (not drawn) |
-| int1 settling, schematic target at the slow corners (own row) | 32 ns | 31.6 ns | ss_hot | met, schematic |
-| int1 settling at an input common mode of 0.55 and 0.65 V (own row) | 40 ns | 32.1 ns | ss_hot, 0.55 V | met, schematic |
+| int1 settling to 0.1% of a full-scale step, int1 extracted | 40 ns | 32.8 ns | ss_hot | met with int1 extracted; open in signoff until the neighbours in its bench are drawn |
+| int1 settling, schematic | 40 ns | 30.9 ns | ss_hot (22.5 at tt) | met, schematic |
+| int1 settling, schematic target at the slow corners (own row) | 32 ns | 30.9 ns | ss_hot | met, schematic |
+| int1 settling at an input common mode of 0.55 and 0.65 V (own row) | 40 ns | 31.2 ns | ss_hot, 0.55 V | met, schematic |
+| int1 layout: DRC, LVS, planted layout fault | 0 markers, match, caught | 0, match, caught | 437 x 448 um | met |
 | OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | met, schematic, also at 0.55 and 0.65 V |
 | OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | met, schematic |
 | OTA gain, stretch | 70 dB | 67.8 and 65.6 dB | ss_hot | stretch, missed |
 | Bias start-up after a 1 us supply ramp | 5 us | 1.01 us | ss_cold | met, schematic |
-| Bias currents, OTA1 and OTA2 (own rows) | 20 to 46 and 4.5 to 11.5 uA | 27.1 to 36.8 and 6.0 to 9.2 uA | ss_cold, ff_cold | met, schematic |
-| Stage-2 feedback margin before the stage-1 hold | 5 ns | 32.0 ns | ss_cold | met, schematic |
-| q1 step for a stage-2 code from all zeros to all ones (own row) | 0.8 to 1.2 | 0.951 | ss_hot | met, schematic |
-| x2 step for a known x1 - V1 (own row) | 0.8 to 1.2 | 0.840 | ss_hot | met, schematic |
-| Comparator offset sigma, 20 mismatch samples (own row) | 5 mV | 4.11 mV | tt | met, schematic |
-| Comparator decision at 1 mV, hysteresis, strobe kick (own rows) | 2 ns, 0.5 mV, 5 mV | 1.73 ns, 0.07 mV, 0.37 mV | ss_cold, tt, ff_cold | met, schematic |
-| Stage-1 transition points, stage-2 step, alpha (own rows) | 0.25 LSB, -1.25 to -0.75, 0.49 to 0.51 | 0.156 LSB, -0.94, 0.502 | ss_hot, ss_hot, ss_cold | met, schematic |
-| q1 common mode at the stage-1 hold (own row) | 10 mV | 23.6 mV | ss_hot (13.6 at tt) | open |
-| vcm movement within a clock, quantizer bench (own row) | 5 mV | 45.0 mV | ss_hot | open |
-| Stage-2 transition points with x2 from the real int2 (own row) | 0.25 LSB | 0.83 LSB | ss_hot (0.27 at tt) | open |
-| x2 common mode at the stage-2 hold (own row) | 10 mV | 94.9 mV | ss_hot (7.0 at tt) | open |
-| Clock generator: non-overlap, strobe and track-phase order (own rows) | 0.2 to 1 ns margins | all met | ff_cold | met, schematic |
+| Stage-2 feedback margin before the stage-1 hold | 5 ns | 33.8 ns | ss_cold | met, schematic |
+| q1 step for a stage-2 code from all zeros to all ones (own row) | 0.8 to 1.2 | 0.98 to 1.13 | ss_cold, tt | met, schematic |
+| x2 step for a known x1 - V1 (own row) | 0.8 to 1.2 | 0.836 | ss_hot | met, schematic |
+| Comparator offset sigma, 20 mismatch samples (own row) | 5 mV | 4.10 mV | tt | met, schematic |
+| Comparator decision at 1 mV, hysteresis, strobe kick, power of all 16 (own rows) | 2 ns, 0.5 mV, 5 mV, 0.4 mW | 1.70 ns, 0.07 mV, 0.37 mV, 0.08 mW | ss_cold, tt, ff_cold, tt | met, schematic |
+| Stage-1 transition points, stage-2 step, alpha (own rows) | 0.25 LSB, -1.25 to -0.75, 0.49 to 0.51 | 0.0625 LSB, -1.00, 0.4987 | every corner, every corner, ss_cold | met, schematic |
+| q1 common mode at the stage-1 hold, vcm movement in the quantizer bench (own rows) | 10 mV, 5 mV | 1.7 mV, 3.4 mV | ss_cold, ff_cold | met, schematic |
+| Stage-2 transition points and x2 common mode, x2 from the real int2 (own rows) | 0.25 LSB, 10 mV | 0.168 LSB, 5.4 mV | ss_cold, ss_hot | met, schematic (search windows at ss_hot up to 0.34 LSB wide) |
+| Clock generator: non-overlap, strobe and track-phase order (own rows) | 0.2 to 1 ns margins | all met | | met, schematic |
 | Bootstrap device stress, inputs 0.35 to 0.85 V (own row) | 1.32 V | 1.328 V | ff_cold | open |
-| Reset leaves vcm and x1's common mode alone (own rows) | 5 and 10 mV | -5.5 and -10.7 mV | ss_cold | open |
-| DC mean error at -0.5 and +0.5 FS, typical (dc_typical) | 1 %FS | no figure | tt | open: both runs stop with "timestep too small" |
-| DC mean error, every corner (dc_corners) | 1 %FS | 0 %FS in the 2 runs that finished | ss_hot, ss_cold at +0.5 FS | open: 6 of 8 runs stop early |
-| Power from the supply and both references | 2.6 mW | no figure at tt | 1.27 and 1.47 mW at ss_cold and ss_hot | open: both tt runs stop early |
-| +0.3 FS point: mean, stage-2 activity, loop equations (own rows) | 1 %FS, 16, 0 clocks | no figure | tt | open: the run stops at 3.75 us |
-| Untrimmed offset with mismatch, 3 samples (stretch) | printed | no figure | tt | all 3 samples stop early |
+| Reset leaves vcm and x1's common mode alone (own rows) | 5 and 10 mV | -16.2 and -10.4 mV | ss_cold, ss_hot | open: the bench's start, not reset (signoff/pending) |
+| DC mean error at +0.3 FS, stage-2 activity (own rows) | 1 %FS, 16 clocks | 0.12 %FS, 112 clocks | tt | met, schematic |
+| Loop equations held on every clock at +0.3 FS (own row) | 0 clocks | 22 clocks | tt | open: large x2 steps come out at 0.87 to 0.91 of ideal |
+| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0 %FS at tt -0.5, ff_cold +0.5; 0.20 %FS at ss_cold +0.5 | | open: 5 of the 8 runs stop with "timestep too small" |
+| Power from the supply and both references | 2.6 mW | 1.81 mW at -0.5 FS (1.81 at +0.3 FS) | tt | open: the tt +0.5 FS run stops early |
+| Untrimmed offset with mismatch, 3 samples (stretch) | printed | +0.39 and +0.20 %FS | tt | stretch |
 | Model rows, logic rows | | | | not built yet |
 
 The planted faults `reversed_stage2` (stage-2 quantizer inputs swapped) and `swapped_x2` (x2p and
-x2n crossed inside `stage2`) are both caught by the q1-step row of `s2fb` at every corner.
+x2n crossed inside `stage2`) are both caught by the q1-step row of `s2fb` at every corner, and
+`ci_unit_on_dac_line` (one Ci1 unit's plate dropped on a DAC line in the layout script) by the LVS.
 
-The whole-modulator runs are the open problem of this cut. With the track-and-hold comparators, the
-new bias and the new OTAs, 10 of the 12 runs stop with "timestep too small", mostly 1 to 1.5 ns after
-a falling clock edge, and at ff_cold on a rising edge. In the tt +0.5 FS run the stop falls 0.3 ns
-after l1 rises, while the stage-1 comparators regenerate on their held inputs. The two that ran
-through (+0.5 FS at ss_cold and ss_hot) read a mean code of exactly 6, 1.27 and 1.47 mW, and about
-1,100 Newton iterations a clock.
+The whole-modulator runs are still the open problem. Five of the eight runs at -0.5 and +0.5 FS
+stop with "timestep too small" (tt +0.5 FS at 2.45 us, ss_cold -0.5 FS at 2.35 us, ss_hot at 7.75
+and 0.85 us, ff_cold -0.5 FS at 6.15 us), and so does one of the three mismatch samples (5.35 us).
+Every stop comes with Newton iterates running wild at the kit's r3_cmc resistors, in the ladder
+and in a clock-generator delay resistor (doc/failures.md lists the eight changes tried). The runs
+that go through read a mean code of exactly 2 at tt -0.5 FS and 6 at ff_cold +0.5 FS, 0.20 %FS
+off at ss_cold +0.5 FS, and 0.12 %FS off at the +0.3 FS point, where the stage-2 code changes on
+112 of the 128 window clocks. They take about 1,100 Newton iterations and 45 CPU minutes each with
+eight runs in parallel. The two untrimmed mismatch samples that ran through read +0.39 and
++0.20 %FS.
 
-The CI run took 93 minutes of wall time and 659 CPU minutes on this machine's 8 cores, with the two
-configurations one after the other. Both figures are over
-the plan's 40 minutes and 240 CPU minutes. One whole-modulator run of 152 clocks took 39 CPU minutes
-at ss_cold with eight runs in parallel, against the 15 CPU minutes that the plan budgets, and the
-quantizer benches take 10 to 15 CPU minutes a corner. These are listed as misses of the plan.
+The CI run took 91 minutes of wall time and 495 CPU minutes on this machine's 8 cores (659 in the
+cut before), with the two configurations one after the other. Both are over the plan's 40 minutes
+and 240 CPU minutes, and the CI depends on this machine's 8 cores. The whole-modulator runs that go
+through cost about 45 CPU minutes each against the 15 that the plan budgets, and they set the wall
+time. This is listed in `signoff/pending` as a miss of the plan.
 
 ## Tools
 

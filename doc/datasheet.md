@@ -53,7 +53,7 @@ the whole pin range at 1.32 V except for the few millivolts noted in the results
 
 One period is 100 ns and the clock rises at 0. The generator's edges move with the corner. The
 absolute times below are approximate readings of the `clkgen_timing` waveforms at tt on the
-schematic. The margins that its rows hold come from the CI run of commit d278d47 at tt: 0.86 ns of
+schematic. The margins that its rows hold come from the CI run of commit 522f67e at tt: 0.86 ns of
 non-overlap between the p1 and p2 groups, l1 0.54 ns ahead of p1 opening, l2 0.75 ns inside its
 window, p2 closing 3.11 ns after the falling edge, trk1 opening 0.35 ns before l1 rises, l1 falling
 1.83 ns before trk1 closes, and trk2 opening 0.80 ns before l2 rises.

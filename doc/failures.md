@@ -323,7 +323,12 @@ references first. What was run, each on the cases named:
 - the ladder with 32 units of 5 um per string instead of 64 of 2.5 um: quant2_tp at tt ran
   through, but the whole modulator still stopped at ss_cold -0.5 FS (2.35 us, singular matrix at a
   ladder tap) and tt +0.5 FS (2.45 us). The ladder keeps the 32 units, which give the same taps.
-None of these is a cure. ngspice's snapshots (snsave and snload) resume a run exactly, history
+In the CI run of commit 522f67e the ss_hot +0.5 FS run, which ran through before, stopped at
+0.85 us with a singular matrix at the inner contact node of one of the clock generator's rppd
+delay resistors, so the kit's r3_cmc resistors are implicated wherever they sit, not only in the
+ladder. None of these is a cure. A simulation copy of rppd whose contact resistances are plain
+resistors outside the r3_cmc device (with the kit's temperature coefficient) is the first thing to
+try next. ngspice's snapshots (snsave and snload) resume a run exactly, history
 included, so they would stop at the same place. The next step is a restart from every node
 voltage at a quiet instant before the stop (the low half of the clock), with the sources shifted in
 time, which starts the integration history afresh.
