@@ -1,8 +1,11 @@
 * whole-modulator bench: sources through their impedances, the modulator, output loads
 * The clock plan (8 reset, 16 settling and 128 window clocks) is also in benches/modulator.py.
-* The run starts from zero with uic and the supply switched on in 0.1 ns: an .op of the
-* whole modulator does not converge, and a slow ramp stalls the time step while the logic
-* passes its threshold.
+* The run starts with uic and the supply switched on in 0.1 ns: an .op of the whole modulator
+* does not converge, and a slow ramp stalls the time step while the logic passes its threshold.
+* benches/mod_dc.py adds .ic lines that start vcm, the taps, the q1 island and the comparators'
+* hold capacitors at their working charge, and points every rppd at a copy of the kit's model
+* with its contact resistances outside the r3_cmc device (benches/rppd_split.py), which keeps
+* the time step from stalling where Newton iterates ran wild at those inner contact nodes.
 
 * solver
 * KLU saves a few percent of the run and keeps the codes. Gear with a gmin of 1e-9 S (1 nA at

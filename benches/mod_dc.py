@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 import modulator
+import rppd_split
 
 ROOT = pathlib.Path.cwd()
 LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
@@ -26,6 +27,27 @@ def spiceinit(run_dir):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def start_state(path=pathlib.Path(__file__).resolve().parent / "start_state.inc"):
+    """.ic lines that start vcm, the taps, the q1 island and the hold capacitors charged.
+
+    They are the constant items of the short benches' start state, moved under xdut. The
+    bias, the OTAs and the integrators still start from zero and settle in reset.
+    """
+    kept = []
+    for line in path.read_text().splitlines():
+        if not line.startswith(".ic "):
+            continue
+        for item in line.split()[1:]:
+            match = re.fullmatch(r"v\(([\w.]+)\)=([0-9.]+)", item)
+            if match and (match.group(1).split(".")[0] in ("xlad", "xq1", "xs2") or match.group(1) in ("vcm", "q1p", "q1n")):
+                if match.group(1).startswith("xs2.") and not match.group(1).startswith("xs2.xq2."):
+                    continue
+                kept.append(f"v(xdut.{match.group(1)})={match.group(2)}")
+    if not kept:
+        raise ValueError(f"no start state in {path}")
+    return [".ic " + " ".join(kept[i:i + 4]) for i in range(0, len(kept), 4)]
 
 
 def solver_cost(log_text):
@@ -49,11 +71,19 @@ def main():
     if dcin != dcin:
         sys.exit("mod_dc: no DC input (argument or SIGNOFF_DCIN)")
 
+    # the cells with every rppd on the kit's model split at its contacts (benches/rppd_split.py)
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    cells, count = rppd_split.use_split(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if count == 0:
+        sys.exit("mod_dc: no rppd instance in the netlist")
+    (run_dir / "cells_split.spice").write_text(cells + "\n" + rppd_split.split(rppd_split.kit_subckt(header.read_text())) + "\n")
+
     deck = [f"* sagebrush-mash whole modulator, DC input {dcin:+.3f} FS",
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}"]
+            f".include {header}",
+            f".include {run_dir / 'cells_split.spice'}"]
     deck += [f".include {ROOT / level}" for level in LEVELS]
-    deck += [f".param dcin={dcin}", f".include {ROOT / 'benches/mod_bench.inc'}", ".end"]
+    deck += [f".param dcin={dcin}", f".include {ROOT / 'benches/mod_bench.inc'}"]
+    deck += start_state() + [".end"]
     (run_dir / "mod.sp").write_text("\n".join(deck) + "\n")
     spiceinit(run_dir)
 

@@ -92,7 +92,7 @@ xlad vrefp vrefn vcm t1m7 t1m5 t1m3 t1m1 t1p1 t1p3 t1p5 t1p7
 * stage 1 on the sourced code, wired as in smash_top
 xsel d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1b_0 d1b_1 d1b_2 d1b_3 d1b_4 d1b_5 d1b_6 d1b_7
 + rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7 vrefp vrefn vdd 0 dacsel
-xint1 vinp vinn vicm vcm x1p x1n rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7
+xint vinp vinn vicm vcm x1p x1n rp_0 rp_1 rp_2 rp_3 rp_4 rp_5 rp_6 rp_7 rn_0 rn_1 rn_2 rn_3 rn_4 rn_5 rn_6 rn_7
 + p1 p1b p1d p1db p2 p2b p2d p2db rst rstb ib1 vdd 0 int1
 xq1 q1p q1n x1p x1n d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2b_0 d2b_1 d2b_2 d2b_3 d2b_4 d2b_5 d2b_6 d2b_7
 + o1_0 o1_1 o1_2 o1_3 o1_4 o1_5 o1_6 o1_7 o1b_0 o1b_1 o1b_2 o1b_3 o1b_4 o1b_5 o1b_6 o1b_7
@@ -114,141 +114,19 @@ xwrn vrefn 0 cparasitic c=50f
 xwcm vcm 0 cparasitic c=50f
 xwic vicm 0 cparasitic c=30f
 
-* start state
-* A cap_cmim takes its .ic on the inner node behind its 55 mohm plate resistor; on the outer node
-* the resistor overrides it. vcm settles with a time constant of about 200 ns, int1's summing
-* nodes and both CMFB loops over ten clocks or more, so every capacitor starts with the charge
-* it holds in operation. vbn of each OTA and vicm depend on the corner: a first run of 300 ns
-* with the clock stopped lets the bias start, and the main run takes them from its end.
-.param start_vicm={vdd/4} start_vbn1=0.33 start_vbn2=0.33 tclk=1u
-* bias nodes, zero in the first run, from its end in the main run
-.param start_xbias_n1=0 start_xbias_n2=0 start_xbias_nr=0 start_xbias_su=0 start_xbias_sp=0 start_xbias_va=0 start_xbias_vr=0 start_xbias_pc=0 start_ib1=0 start_ib2=0 start_xint1_xota_vbpc=0 start_xint1_xota_pcs=0 start_xs2_xint2_xota_vbpc=0 start_xs2_xint2_xota_pcs=0
-.ic v(xbias.n1)={start_xbias_n1} v(xbias.n2)={start_xbias_n2} v(xbias.nr)={start_xbias_nr} v(xbias.su)={start_xbias_su}
-.ic v(xbias.sp)={start_xbias_sp} v(xbias.va)={start_xbias_va} v(xbias.vr)={start_xbias_vr} v(xbias.pc)={start_xbias_pc}
-.ic v(ib1)={start_ib1} v(ib2)={start_ib2} v(xint1.xota.vbpc)={start_xint1_xota_vbpc} v(xint1.xota.pcs)={start_xint1_xota_pcs}
-.ic v(xs2.xint2.xota.vbpc)={start_xs2_xint2_xota_vbpc} v(xs2.xint2.xota.pcs)={start_xs2_xint2_xota_pcs}
-.ic v(vdd)={vdd} v(vrefp)=0.8 v(vrefn)=0.4
-* ladder: vcm and the taps at their divider values
-.ic v(xlad.xc1.1)=0.6 v(xlad.xc1b.1)=0.6 v(vcm)=0.6 v(xlad.xc2.1)=0.5125
-.ic v(xlad.xc3.1)=0.5375 v(xlad.xc4.1)=0.5625 v(xlad.xc5.1)=0.5875 v(xlad.xc6.1)=0.6125
-.ic v(xlad.xc7.1)=0.6375 v(xlad.xc8.1)=0.6625 v(xlad.xc9.1)=0.6875 v(xlad.xc10.1)=0.5125
-.ic v(xlad.xc11.1)=0.5375 v(xlad.xc12.1)=0.5625 v(xlad.xc13.1)=0.5875 v(xlad.xc14.1)=0.6125
-.ic v(xlad.xc15.1)=0.6375 v(xlad.xc16.1)=0.6625 v(xlad.xc17.1)=0.6875
-* vicm, and int1's summing nodes where the input common mode puts them; x1 at vcm
-.ic v(xbias.xc1.1)={start_vicm} v(x1p)=0.6 v(x1n)=0.6 v(xint1.xcip0.1)={start_vicm}
-.ic v(xint1.xcip1.1)={start_vicm} v(xint1.xcip2.1)={start_vicm} v(xint1.xcip3.1)={start_vicm} v(xint1.xcip4.1)={start_vicm}
-.ic v(xint1.xcip5.1)={start_vicm} v(xint1.xcip6.1)={start_vicm} v(xint1.xcip7.1)={start_vicm} v(xint1.xcin0.1)={start_vicm}
-.ic v(xint1.xcin1.1)={start_vicm} v(xint1.xcin2.1)={start_vicm} v(xint1.xcin3.1)={start_vicm} v(xint1.xcin4.1)={start_vicm}
-.ic v(xint1.xcin5.1)={start_vicm} v(xint1.xcin6.1)={start_vicm} v(xint1.xcin7.1)={start_vicm} v(xint1.xcsp0.1)={start_vicm}
-.ic v(xint1.xcsp1.1)={start_vicm} v(xint1.xcsp2.1)={start_vicm} v(xint1.xcsp3.1)={start_vicm} v(xint1.xcsp4.1)={start_vicm}
-.ic v(xint1.xcsp5.1)={start_vicm} v(xint1.xcsp6.1)={start_vicm} v(xint1.xcsp7.1)={start_vicm} v(xint1.xcsn0.1)={start_vicm}
-.ic v(xint1.xcsn1.1)={start_vicm} v(xint1.xcsn2.1)={start_vicm} v(xint1.xcsn3.1)={start_vicm} v(xint1.xcsn4.1)={start_vicm}
-.ic v(xint1.xcsn5.1)={start_vicm} v(xint1.xcsn6.1)={start_vicm} v(xint1.xcsn7.1)={start_vicm} v(xint1.bp0)=0.6
-.ic v(xint1.bp1)=0.6 v(xint1.bp2)=0.6 v(xint1.bp3)=0.6 v(xint1.bp4)=0.6
-.ic v(xint1.bp5)=0.6 v(xint1.bp6)=0.6 v(xint1.bp7)=0.6 v(xint1.bn0)=0.6
-.ic v(xint1.bn1)=0.6 v(xint1.bn2)=0.6 v(xint1.bn3)=0.6 v(xint1.bn4)=0.6
-.ic v(xint1.bn5)=0.6 v(xint1.bn6)=0.6 v(xint1.bn7)=0.6
-* CMFB capacitors of both OTAs charged to vcm - vbn, vbn read from the first run
-.ic v(xint1.xota.xc2.1)=0.6 v(xint1.xota.xc3.1)=0.6 v(xint1.xota.xc4.1)=0.6 v(xint1.xota.xc5.1)=0.6
-.ic v(xint1.xota.xc6.1)=0.6 v(xint1.xota.xc7.1)=0.6 v(xint1.xota.xc1.1)={start_vbn1} v(xint1.xota.ag)={start_vbn1}
-.ic v(xint1.xota.bg)={start_vbn1} v(xint1.cmfb)={start_vbn1}
-.ic v(xs2.xint2.xota.xc2.1)=0.6 v(xs2.xint2.xota.xc3.1)=0.6 v(xs2.xint2.xota.xc4.1)=0.6 v(xs2.xint2.xota.xc5.1)=0.6
-.ic v(xs2.xint2.xota.xc6.1)=0.6 v(xs2.xint2.xota.xc7.1)=0.6 v(xs2.xint2.xota.xc1.1)={start_vbn2} v(xs2.xint2.xota.ag)={start_vbn2}
-.ic v(xs2.xint2.xota.bg)={start_vbn2} v(xs2.xint2.cmfb)={start_vbn2}
-.ic v(x2p)=0.6 v(x2n)=0.6 v(xs2.xint2.xcip.1)={start_vicm} v(xs2.xint2.xcin.1)={start_vicm}
-* the q1 island parked at vcm
-.ic v(q1p)=0.6 v(q1n)=0.6 v(xq1.cxp)=0.6 v(xq1.cxn)=0.6
-.ic v(xq1.xcxp0.1)=0.6 v(xq1.xcxp1.1)=0.6 v(xq1.xcxp2.1)=0.6 v(xq1.xcxp3.1)=0.6
-.ic v(xq1.xcxp4.1)=0.6 v(xq1.xcxp5.1)=0.6 v(xq1.xcxp6.1)=0.6 v(xq1.xcxp7.1)=0.6
-.ic v(xq1.xcxp8.1)=0.6 v(xq1.xcxp9.1)=0.6 v(xq1.xcxp10.1)=0.6 v(xq1.xcxp11.1)=0.6
-.ic v(xq1.xcxp12.1)=0.6 v(xq1.xcxp13.1)=0.6 v(xq1.xcxp14.1)=0.6 v(xq1.xcxp15.1)=0.6
-.ic v(xq1.xcxp16.1)=0.6 v(xq1.xcxp17.1)=0.6 v(xq1.xcxp18.1)=0.6 v(xq1.xcxp19.1)=0.6
-.ic v(xq1.xcxp20.1)=0.6 v(xq1.xcxp21.1)=0.6 v(xq1.xcxp22.1)=0.6 v(xq1.xcxp23.1)=0.6
-.ic v(xq1.xcxp24.1)=0.6 v(xq1.xcxp25.1)=0.6 v(xq1.xcxp26.1)=0.6 v(xq1.xcxp27.1)=0.6
-.ic v(xq1.xcxp28.1)=0.6 v(xq1.xcxp29.1)=0.6 v(xq1.xcxp30.1)=0.6 v(xq1.xcxp31.1)=0.6
-.ic v(xq1.xcxn0.1)=0.6 v(xq1.xcxn1.1)=0.6 v(xq1.xcxn2.1)=0.6 v(xq1.xcxn3.1)=0.6
-.ic v(xq1.xcxn4.1)=0.6 v(xq1.xcxn5.1)=0.6 v(xq1.xcxn6.1)=0.6 v(xq1.xcxn7.1)=0.6
-.ic v(xq1.xcxn8.1)=0.6 v(xq1.xcxn9.1)=0.6 v(xq1.xcxn10.1)=0.6 v(xq1.xcxn11.1)=0.6
-.ic v(xq1.xcxn12.1)=0.6 v(xq1.xcxn13.1)=0.6 v(xq1.xcxn14.1)=0.6 v(xq1.xcxn15.1)=0.6
-.ic v(xq1.xcxn16.1)=0.6 v(xq1.xcxn17.1)=0.6 v(xq1.xcxn18.1)=0.6 v(xq1.xcxn19.1)=0.6
-.ic v(xq1.xcxn20.1)=0.6 v(xq1.xcxn21.1)=0.6 v(xq1.xcxn22.1)=0.6 v(xq1.xcxn23.1)=0.6
-.ic v(xq1.xcxn24.1)=0.6 v(xq1.xcxn25.1)=0.6 v(xq1.xcxn26.1)=0.6 v(xq1.xcxn27.1)=0.6
-.ic v(xq1.xcxn28.1)=0.6 v(xq1.xcxn29.1)=0.6 v(xq1.xcxn30.1)=0.6 v(xq1.xcxn31.1)=0.6
-.ic v(xq1.xcvp0.1)=0.6 v(xq1.xcvp1.1)=0.6 v(xq1.xcvp2.1)=0.6 v(xq1.xcvp3.1)=0.6
-.ic v(xq1.xcvp4.1)=0.6 v(xq1.xcvp5.1)=0.6 v(xq1.xcvp6.1)=0.6 v(xq1.xcvp7.1)=0.6
-.ic v(xq1.xcvn0.1)=0.6 v(xq1.xcvn1.1)=0.6 v(xq1.xcvn2.1)=0.6 v(xq1.xcvn3.1)=0.6
-.ic v(xq1.xcvn4.1)=0.6 v(xq1.xcvn5.1)=0.6 v(xq1.xcvn6.1)=0.6 v(xq1.xcvn7.1)=0.6
-.ic v(xq1.cvp0)=0.6 v(xq1.cvp1)=0.6 v(xq1.cvp2)=0.6 v(xq1.cvp3)=0.6
-.ic v(xq1.cvp4)=0.6 v(xq1.cvp5)=0.6 v(xq1.cvp6)=0.6 v(xq1.cvp7)=0.6
-.ic v(xq1.cvn0)=0.6 v(xq1.cvn1)=0.6 v(xq1.cvn2)=0.6 v(xq1.cvn3)=0.6
-.ic v(xq1.cvn4)=0.6 v(xq1.cvn5)=0.6 v(xq1.cvn6)=0.6 v(xq1.cvn7)=0.6
-* hold capacitors of the sixteen comparators: signal side at vcm, tap side at its tap
-.ic v(xq1.xcmp0.xchgp.1)=0.6 v(xq1.xcmp0.xchgn.1)=0.6 v(xq1.xcmp0.xchgrp.1)=0.5125 v(xq1.xcmp0.xchgrn.1)=0.6875
-.ic v(xq1.xcmp1.xchgp.1)=0.6 v(xq1.xcmp1.xchgn.1)=0.6 v(xq1.xcmp1.xchgrp.1)=0.5375 v(xq1.xcmp1.xchgrn.1)=0.6625
-.ic v(xq1.xcmp2.xchgp.1)=0.6 v(xq1.xcmp2.xchgn.1)=0.6 v(xq1.xcmp2.xchgrp.1)=0.5625 v(xq1.xcmp2.xchgrn.1)=0.6375
-.ic v(xq1.xcmp3.xchgp.1)=0.6 v(xq1.xcmp3.xchgn.1)=0.6 v(xq1.xcmp3.xchgrp.1)=0.5875 v(xq1.xcmp3.xchgrn.1)=0.6125
-.ic v(xq1.xcmp4.xchgp.1)=0.6 v(xq1.xcmp4.xchgn.1)=0.6 v(xq1.xcmp4.xchgrp.1)=0.6125 v(xq1.xcmp4.xchgrn.1)=0.5875
-.ic v(xq1.xcmp5.xchgp.1)=0.6 v(xq1.xcmp5.xchgn.1)=0.6 v(xq1.xcmp5.xchgrp.1)=0.6375 v(xq1.xcmp5.xchgrn.1)=0.5625
-.ic v(xq1.xcmp6.xchgp.1)=0.6 v(xq1.xcmp6.xchgn.1)=0.6 v(xq1.xcmp6.xchgrp.1)=0.6625 v(xq1.xcmp6.xchgrn.1)=0.5375
-.ic v(xq1.xcmp7.xchgp.1)=0.6 v(xq1.xcmp7.xchgn.1)=0.6 v(xq1.xcmp7.xchgrp.1)=0.6875 v(xq1.xcmp7.xchgrn.1)=0.5125
-.ic v(xs2.xq2.xcmp0.xchgp.1)=0.6 v(xs2.xq2.xcmp0.xchgn.1)=0.6 v(xs2.xq2.xcmp0.xchgrp.1)=0.5125 v(xs2.xq2.xcmp0.xchgrn.1)=0.6875
-.ic v(xs2.xq2.xcmp1.xchgp.1)=0.6 v(xs2.xq2.xcmp1.xchgn.1)=0.6 v(xs2.xq2.xcmp1.xchgrp.1)=0.5375 v(xs2.xq2.xcmp1.xchgrn.1)=0.6625
-.ic v(xs2.xq2.xcmp2.xchgp.1)=0.6 v(xs2.xq2.xcmp2.xchgn.1)=0.6 v(xs2.xq2.xcmp2.xchgrp.1)=0.5625 v(xs2.xq2.xcmp2.xchgrn.1)=0.6375
-.ic v(xs2.xq2.xcmp3.xchgp.1)=0.6 v(xs2.xq2.xcmp3.xchgn.1)=0.6 v(xs2.xq2.xcmp3.xchgrp.1)=0.5875 v(xs2.xq2.xcmp3.xchgrn.1)=0.6125
-.ic v(xs2.xq2.xcmp4.xchgp.1)=0.6 v(xs2.xq2.xcmp4.xchgn.1)=0.6 v(xs2.xq2.xcmp4.xchgrp.1)=0.6125 v(xs2.xq2.xcmp4.xchgrn.1)=0.5875
-.ic v(xs2.xq2.xcmp5.xchgp.1)=0.6 v(xs2.xq2.xcmp5.xchgn.1)=0.6 v(xs2.xq2.xcmp5.xchgrp.1)=0.6375 v(xs2.xq2.xcmp5.xchgrn.1)=0.5625
-.ic v(xs2.xq2.xcmp6.xchgp.1)=0.6 v(xs2.xq2.xcmp6.xchgn.1)=0.6 v(xs2.xq2.xcmp6.xchgrp.1)=0.6625 v(xs2.xq2.xcmp6.xchgrn.1)=0.5375
-.ic v(xs2.xq2.xcmp7.xchgp.1)=0.6 v(xs2.xq2.xcmp7.xchgn.1)=0.6 v(xs2.xq2.xcmp7.xchgrp.1)=0.6875 v(xs2.xq2.xcmp7.xchgrn.1)=0.5125
+* start state: every slow capacitor at its working charge, the bias from a first run
+.param vicm_in=0.6
+.include benches/start_state.inc
+.include benches/start_int1.inc
 
 .control
 set num_threads=1
 save v(q1p) v(q1n) v(x1p) v(x1n) v(x2p) v(x2n) v(vrefp) v(vrefn) v(p2) v(l1) v(l2) v(trk1) v(vdd)
 + v(d1_0) v(d1_1) v(d1_2) v(d1_3) v(d1_4) v(d1_5) v(d1_6) v(d1_7)
 + v(d2_0) v(d2_1) v(d2_2) v(d2_3) v(d2_4) v(d2_5) v(d2_6) v(d2_7)
-+ v(xint1.xota.vbn) v(xs2.xint2.xota.vbn) v(vicm)
-save v(xbias.n1) v(xbias.n2) v(xbias.nr) v(xbias.su) v(xbias.sp) v(xbias.va) v(xbias.vr) v(xbias.pc) v(ib1) v(ib2) v(xint1.xota.vbpc) v(xint1.xota.pcs) v(xs2.xint2.xota.vbpc) v(xs2.xint2.xota.pcs)
-
-* bias start with the clock stopped, then the run from the state it leaves
-tran 1n 300n 0 5n uic
-let last = length(v(vicm)) - 1
-let vbn1 = v(xint1.xota.vbn)[last]
-let vbn2 = v(xs2.xint2.xota.vbn)[last]
-let vicm_start = v(vicm)[last]
-echo "start_vbn1_v = $&vbn1"
-echo "start_vbn2_v = $&vbn2"
-echo "start_vicm_v = $&vicm_start"
-alterparam start_vbn1 = $&vbn1
-alterparam start_vbn2 = $&vbn2
-alterparam start_vicm = $&vicm_start
-alterparam tclk = 100n
-let value = v(xbias.n1)[last]
-alterparam start_xbias_n1 = $&value
-let value = v(xbias.n2)[last]
-alterparam start_xbias_n2 = $&value
-let value = v(xbias.nr)[last]
-alterparam start_xbias_nr = $&value
-let value = v(xbias.su)[last]
-alterparam start_xbias_su = $&value
-let value = v(xbias.sp)[last]
-alterparam start_xbias_sp = $&value
-let value = v(xbias.va)[last]
-alterparam start_xbias_va = $&value
-let value = v(xbias.vr)[last]
-alterparam start_xbias_vr = $&value
-let value = v(xbias.pc)[last]
-alterparam start_xbias_pc = $&value
-let value = v(ib1)[last]
-alterparam start_ib1 = $&value
-let value = v(ib2)[last]
-alterparam start_ib2 = $&value
-let value = v(xint1.xota.vbpc)[last]
-alterparam start_xint1_xota_vbpc = $&value
-let value = v(xint1.xota.pcs)[last]
-alterparam start_xint1_xota_pcs = $&value
-let value = v(xs2.xint2.xota.vbpc)[last]
-alterparam start_xs2_xint2_xota_vbpc = $&value
-let value = v(xs2.xint2.xota.pcs)[last]
-alterparam start_xs2_xint2_xota_pcs = $&value
+save v(xint.xota.vbn) v(xint.xota.vbpc) v(xint.xota.pcs)
+.include benches/start_run.ctl
+.include benches/start_int1.ctl
 reset
 tran 0.1n 760n 0 1n uic
 rusage all
