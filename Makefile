@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlist layout test signoff mod-dc crossings clean
+.PHONY: all netlist layout test signoff mod-dc crossings schematic-png clean
 
 all: netlist
 
@@ -80,6 +80,20 @@ build/crossings/%.done: netlist
 	signoff sim benches/crossings.toml $* --corner $(subst $(space),$(comma),$(CROSS_CORNERS)) \
 	  --samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
 	touch $@
+
+# Schematic images for the datasheet, outside CI. xschem draws only on an X display, so it
+# runs under xvfb-run (Debian package xvfb).
+SCHEMATIC_PNG := doc/ota1_schematic.png doc/cmp_schematic.png
+PNG_SIZE_ota1 := 1900 1100
+PNG_SIZE_cmp := 1800 1200
+
+schematic-png: $(SCHEMATIC_PNG)
+
+doc/%_schematic.png: xschem/%.sch $(wildcard xschem/*.sym)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xvfb-run -a xschem --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print png $(CURDIR)/$@ $(PNG_SIZE_$*); exit' $< < /dev/null
+	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
 
 clean:
 	rm -rf build
