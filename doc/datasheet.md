@@ -1,7 +1,8 @@
 # sagebrush-mash datasheet
 
-sagebrush-mash converts a differential input into a 9-level code at 10 MHz. Two first-order
-switched-capacitor stages form a sturdy MASH 1-1. In full-scale units the loop is
+sagebrush-mash converts a differential input into a 9-level code at 10 MHz, for a 312.5 kHz band
+at an oversampling ratio of 16. Two first-order switched-capacitor stages form a sturdy MASH 1-1.
+In full-scale units the loop is
 
     x1[n+1] = x1[n] + u[n] - V1[n]
     q1[n]   = x1[n] + V2[n] / 4
@@ -10,27 +11,55 @@ switched-capacitor stages form a sturdy MASH 1-1. In full-scale units the loop i
     V2[n]   = Q9(x2[n])
 
 and the output V1 carries the input delayed by one clock, with stage 1's quantization error
-shaped to second order. Stage 2 decides first, in the first few nanoseconds of the clock, so its
-feedback charge must settle at q1 before stage 1 latches at the falling clock edge.
+shaped to second order. No digital cancellation filter follows, so the code can be decimated as it
+is. Stage 2 decides first, in the first few nanoseconds of the clock, and its feedback charge
+settles at q1 before stage 1 latches at the falling clock edge. Only the first DAC has to match.
 
-This is the third transistor cut. The first integrator is drawn and signed off from its extracted
-layout, every other block is a schematic, and the rows still open are listed with their figures in
-the README's results and in `signoff/pending`.
+Full scale (FS) is 0.4 V peak differential, equal to vrefp - vrefn. The output code is the ones
+count of d1, from 0 to 8, and 4 is zero. For example, a DC input of +0.25 FS gives a mean ones
+count of 5 over a long window.
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| vinp, vinn | input | analog input, 0.4 V peak differential full scale, common mode 0.6 V +/- 50 mV, each pin within 0.35 to 0.85 V |
-| vrefp, vrefn | input | 0.8 V and 0.4 V references; about 15 uA flows through the ladder between them |
+| vinp, vinn | input | analog input, 0.4 V peak differential full scale |
+| vrefp, vrefn | input | 0.8 V and 0.4 V references; about 18 uA flows through the ladder between them |
 | clk | input | 10 MHz, 50% duty cycle, vdd levels |
-| rst | input | active high; holds both integrators with differential shorts, while the clocked CMFB settles the common mode |
-| d1_7 .. d1_0 | output | stage-1 thermometer code, the converter output (ones count 0 to 8) |
+| rst | input | active high; holds both integrators with differential shorts while the clocked CMFB settles the common mode |
+| d1_7 .. d1_0 | output | stage-1 thermometer code, the converter output |
 | d2_7 .. d2_0 | output | stage-2 thermometer code, for test |
 
 After power-up, hold rst for at least 8 clocks (the bias starts within about 1 us), then allow
 16 clocks for the common-mode loops before using the code.
+
+## Timing
+
+One period is 100 ns and the clock rises at 0. The edges move with the corner. The times below are
+readings of the `clkgen_timing` waveforms at tt on the schematic.
+
+| Event | Typical time |
+|---|---|
+| trk2 opens, stage-2 comparators hold x2 | at the rising edge |
+| p2 opens | 0.5 ns after the rising edge |
+| l2 rises, stage-2 comparators decide on the held x2, C_v driven | 1.3 ns |
+| p1 and p1d close; input sampled, C_x on x1, stage 2 samples x1 | 2.1 ns |
+| trk1 opens, stage-1 comparators hold q1; trk2 closes | at the falling edge |
+| l1 rises, stage-1 comparators decide | about 0.35 ns after trk1 opens |
+| p1 opens, then p1d | about 1.3 ns after the falling edge |
+| p2 and p2d close, l1 falls; DAC1, the stage-2 copy and both integrators settle | 3.1 ns after the falling edge |
+| trk1 closes while q1 is parked at vcm | 1.8 ns after l1 falls |
+
+The margins that the clock generator's rows hold at tt are 0.86 ns of non-overlap between the p1
+and p2 groups, l1 0.54 ns ahead of p1 opening, l2 0.75 ns inside its window, p2 closing 3.11 ns
+after the falling edge, trk1 opening 0.35 ns before l1 rises, l1 falling 1.83 ns before trk1
+closes, and trk2 opening 0.80 ns before l2 rises.
+
+The comparators never load q1 or x2 while they decide. Each of their four gates has a hold
+capacitor behind a transmission gate, which tracks for tens of nanoseconds and opens just before the
+strobe. The stage-1 gates reconnect only while q1 is parked, so a kick left on them goes into vcm
+and not into x1 through C_x.
 
 ## Operating range
 
@@ -47,60 +76,96 @@ land on DAC levels that average 0.6 V, so OTA1's input common mode settles at 0.
 Vicm = 0.55 V the PMOS input pair sits at 0.35 V, which the tail still holds at 1.08 V. A source
 centred at half the supply (0.54 V at 1.08 V) is just outside the range, and one centred at 0.4 V
 would leave the tail in triode. The bootstrapped input switch keeps every device within 1.32 V over
-the whole pin range at 1.32 V except for the few millivolts noted in the results.
+the whole pin range except for the few millivolts noted in the results.
 
-## Timing
+## Results
 
-One period is 100 ns and the clock rises at 0. The generator's edges move with the corner. The
-absolute times below are approximate readings of the `clkgen_timing` waveforms at tt on the
-schematic. The margins that its rows hold come from the CI run of commit 522f67e at tt: 0.86 ns of
-non-overlap between the p1 and p2 groups, l1 0.54 ns ahead of p1 opening, l2 0.75 ns inside its
-window, p2 closing 3.11 ns after the falling edge, trk1 opening 0.35 ns before l1 rises, l1 falling
-1.83 ns before trk1 closes, and trk2 opening 0.80 ns before l2 rises.
+Each figure is marked by where it comes from: the Python model, the transistor schematic, or the
+extracted layout. Unless the row names another run, it is the worst over the corners tt, ss_hot,
+ss_cold and ff_cold in the CI run of commit 522f67e (`.ci/run` in a clean clone). The rows still
+open are listed with their reasons in `signoff/pending`.
 
-| Event | Typical time |
-|---|---|
-| trk2 opens, stage-2 comparators hold x2 | at the rising edge |
-| p2 opens | 0.5 ns after the rising edge |
-| l2 rises, stage-2 comparators decide on the held x2, C_v driven | 1.3 ns |
-| p1 and p1d close; input sampled, C_x on x1, stage 2 samples x1 | 2.1 ns |
-| trk1 opens, stage-1 comparators hold q1; trk2 closes, stage-2 comparators track x2 again | at the falling edge |
-| l1 rises, stage-1 comparators decide | about 0.35 ns after trk1 opens |
-| p1 opens, then p1d | about 1.3 ns after the falling edge |
-| p2 and p2d close, l1 falls; DAC1, the stage-2 copy and both integrators settle | 3.1 ns after the falling edge |
-| trk1 closes while q1 is parked at vcm | 1.8 ns after l1 falls |
+| Row | Limit | Worst | Corner | From | Run | Status |
+|---|---|---|---|---|---|---|
+| int1 settling to 0.1% of a full-scale DAC step | 40 ns | 32.8 ns | ss_hot | extracted | CI 522f67e | met with int1 extracted, open until its neighbours are drawn |
+| int1 settling | 40 ns | 30.9 ns | ss_hot | schematic | CI 522f67e | met |
+| int1 settling at an input common mode of 0.55 and 0.65 V | 40 ns | 31.2 ns | ss_hot | schematic | CI 522f67e | met |
+| int1 layout: DRC, LVS, planted layout fault | 0, match, caught | 0, match, caught | | extracted | CI 522f67e | met |
+| OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | schematic | CI 522f67e | met |
+| OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | schematic | CI 522f67e | met |
+| OTA gain, stretch | 70 dB | 67.8 and 65.6 dB | ss_hot | schematic | CI 522f67e | stretch, missed |
+| Bias start-up after a 1 us supply ramp | 5 us | 1.01 us | ss_cold | schematic | CI 522f67e | met |
+| Stage-2 feedback margin before the stage-1 hold | 5 ns | 33.8 ns | ss_cold | schematic | CI 522f67e | met |
+| Comparator offset sigma, 20 mismatch samples | 5 mV | 4.10 mV | tt | schematic | CI 522f67e | met |
+| Comparator decision at 1 mV | 2 ns | 1.70 ns | ss_cold | schematic | CI 522f67e | met |
+| Stage-1 and stage-2 transition points | 0.25 LSB | 0.0625 and 0.168 LSB | every corner, ss_cold | schematic | CI 522f67e | met |
+| Bootstrap device stress, inputs 0.35 to 0.85 V | 1.32 V | 1.328 V | ff_cold | schematic | CI 522f67e | open |
+| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0.20 %FS at ss_cold +0.5 FS | | schematic | CI 522f67e | open: 5 of the 8 runs stop with "timestep too small" |
+| DC mean error at +0.3 FS | 1 %FS | 0.12 %FS | tt | schematic | CI 522f67e | met |
+| Power from the supply and both references | 2.6 mW | 1.81 mW at -0.5 FS | tt | schematic | CI 522f67e | open: the tt +0.5 FS run stops early |
+| Untrimmed offset with mismatch, 3 samples | printed | +0.39 and +0.20 %FS | tt | schematic | CI 522f67e | printed |
+| SNDR, -6 dBFS sine, worst corner, 20 mismatch seeds | 60 dB | not yet run | | model | | open |
+| SNDR at typical, stretch | 66 dB | not yet run | | model | | open |
+| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | not yet run | | model | | open |
+| 128-clock means, model against transistors | 0.5 %FS | not yet run | | model | | open |
+| Output logic: self-checking bench, reset test, slack at slow and fast corners | 0 failures, 0 unknowns, no negative slack | not yet run | | logic | | open |
 
-The comparators never load q1 or x2 while they decide. Each of their four gates has a hold
-capacitor behind a transmission gate, which tracks for tens of nanoseconds and opens just before the
-strobe. The stage-1 gates reconnect only while q1 is parked, so a kick left on them goes into vcm
-and not into x1 through C_x.
+The README lists the remaining block rows (common modes, the stage-2 steps, the clock generator's
+margins and the loop-equation check) with the same run.
 
-## Blocks
+## Power
 
-| Cell | Kind | Contents |
-|---|---|---|
-| ota1, ota2 | schematic | fully differential folded cascode, PMOS input at 0.3 V, cascoded NMOS sink, switched-capacitor CMFB to vcm |
-| bias | schematic | PTAT beta multiplier plus a threshold-referenced core (Vgs across rppd), summed at each output, so the current holds up at ss_cold; start-up released only when both cores run; vicm = vdd/4 |
-| swboot | schematic | bootstrap for one input side, eight sampling NMOS in an isolated p-well |
-| swn, swp, swtg | schematic | NMOS, PMOS and transmission-gate unit switches |
-| cmp | schematic | StrongARM with two input pairs, a track-and-hold on each of its four gates, a NAND set-reset latch and a two-inverter buffer for the DAC select |
-| ladder | schematic | two strings of 32 rppd segments from vrefn to vrefp (about 18 uA), decoupled taps, both midpoints on vcm with about 22 pF |
-| inv, nor2, clkgen | schematic | gates and the non-overlapping clock generator with delayed phases, strobes and the comparators' track phases |
-| dacsel | SPICE | reference select of one DAC bit, driven by the comparator latch |
-| int1, int2 | SPICE | unit arrays, switches, OTA, reset shorts |
-| quant1, quant2 | SPICE | summing capacitors, C_v units, transmission-gate park switches, eight comparators |
-| stage2 | SPICE | int2 and quant2 wired as in the modulator, used by the top level and the stage-2 benches alike |
-| smash_top | SPICE | the whole modulator |
+The power is budgeted at 2.2 mW of the 2.6 mW limit at typical. The whole modulator drew 1.81 mW
+from the supply and both references at -0.5 FS and tt (schematic, CI 522f67e). The block benches
+measure most parts on their own, at tt and 1.2 V, as listed below. Those figures come from
+`signoff sim signoff/sagebrush.toml BENCH --corner tt` on the schematics of this cut.
 
-Stage 1 uses eight 20 x 20 um cap_cmim units per side (603 fF) for both the input and DAC1, with
-the same eight units as Ci1, so a1 = 1 by ratio. C_x is 32 units of 7 x 7 um (2.4 pF) per side
-and C_v eight more, so c = 1/4 by ratio. The comparators' hold capacitors (eight of 11.2 um per
-side) and the wiring bring q1's attenuation to 0.5, and the stage-1 taps sit at 0.5 (2k-9)/8 FS,
-the same levels as the stage-2 taps, so each quantizer has a string of its own. Stage 2 holds x2 at half scale: its eight units
-of 188 fF against Ci2 of 0.5 pF give g/2 = 3. The stage-2 DAC copy and C_v take their reference
-from the same data-driven select (`dacsel`) through a transmission gate on the phase. The select
-pair only moves while that gate is open in the other phase, so the unit never sees the select
-glitch.
+| Block | Budget | Measured | Source |
+|---|---|---|---|
+| OTA1 | 1.1 mW | 1.10 mW in the fold sinks (0.920 mA), boosters and bias legs not included | ota1_ac, tt, schematic |
+| OTA2 | 0.4 mW | 0.29 mW in the fold sinks (0.238 mA) | ota2_ac, tt, schematic |
+| Bias | 0.1 mW | not measured alone; it delivers 33.5 uA (ib1) and 8.7 uA (ib2) | bias_startup, tt, schematic |
+| Comparators with their track-and-hold, all 16 | 0.4 mW | 0.082 mW | cmp_offset, tt, schematic |
+| Clocks | 0.1 mW | about 0.15 mW (0.23 mW for the generator, both bootstraps and 16 comparators, less the comparators) | clkgen_timing, tt, schematic |
+| Ladder, vcm and DAC | 0.1 mW | about 7 uW in the ladder (18 uA from 0.4 V), computed from the typical resistance of the rppd segments (about 1.36 kohm each), not simulated | estimate |
+| Whole modulator | 2.2 mW | 1.81 mW | mod_dc at -0.5 FS, tt, schematic, CI 522f67e |
+
+The bias generator with both OTAs held in reset draws 1.32 mA (1.58 mW) in bias_startup, against
+1.6 mW budgeted for the three. The OTA benches each carry a replica OTA and a second bias
+generator, so their supply current is not a figure of one block.
+
+## Schematics
+
+The leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`. The two below are
+exported by `make schematic-png`.
+
+![OTA1 schematic](ota1_schematic.png)
+
+OTA1 is a fully differential folded cascode with a PMOS input pair. The bias legs are on the left,
+the core in the middle with each side's cascode column (load, PMOS cascode, boosted NMOS cascode,
+fold sink), and the switched-capacitor CMFB below. The booster on each fold node holds the fold
+node near 0.28 V. The sink carries 7/6 of the tail, and most of it sits on vbn, out of the CMFB's
+reach, so a common-mode kick cannot starve a cascode while the output slews. ota2 has the same
+topology with smaller devices.
+
+![Comparator schematic](cmp_schematic.png)
+
+The comparator has a track-and-hold on each of its four gates (signal pair and reference pair), a
+StrongARM core with a clocked tail and a bleed that settles the tail in reset, a NAND set-reset
+latch, and a two-inverter buffer on each output for the DAC select. The latch reads the core through
+a minimum PMOS and the bottom NMOS of each NAND, so its load on the core hardly depends on the
+stored bit.
+
+## Settling of the drawn first integrator
+
+![int1 settling, extracted, ss_hot](int1_settle.png)
+
+The plot shows x1 over the full-scale DAC step in the slowest corner (ss_hot) on the extracted
+int1, with the 0.1% band around the final value and the 40 ns limit. It settles at 32.8 ns. It is
+drawn by `doc/plot_settle.py` from the run
+`signoff sim signoff/int1.toml int1_settle --corner ss_hot -j 1 --out build/settle`
+(about 4.4 CPU minutes), with `python3 doc/plot_settle.py build/settle/spec/int1_settle/ss_hot
+doc/int1_settle.png TITLE`.
 
 ## Layout of the first integrator
 
@@ -123,6 +188,42 @@ well diodes on the bootstrapped sources. `signoff/int1.toml` simulates int1_sett
 extracted netlist (capacitance only) at every corner. The whole-modulator runs still use the
 schematic int1, because the extraction keeps every gate finger as its own device (1111 MOS
 instances against about 150), which more than doubles the cost of a run.
+
+## Model
+
+The model's spectrum and its SNDR against input level will be shown here once the Python model
+runs.
+
+![Model spectrum](model_spectrum.png)
+
+![Model SNDR against input level](model_sndr_level.png)
+
+## Blocks
+
+| Cell | Kind | Contents |
+|---|---|---|
+| ota1, ota2 | schematic | fully differential folded cascode, PMOS input at 0.3 V, cascoded NMOS sink, switched-capacitor CMFB to vcm |
+| bias | schematic | PTAT beta multiplier plus a threshold-referenced core (Vgs across rppd), summed at each output, so the current holds up at ss_cold; start-up released only when both cores run; vicm = vdd/4 |
+| swboot | schematic | bootstrap for one input side, eight sampling NMOS in an isolated p-well |
+| swn, swp, swtg | schematic | NMOS, PMOS and transmission-gate unit switches |
+| cmp | schematic | StrongARM with two input pairs, a track-and-hold on each of its four gates, a NAND set-reset latch and a two-inverter buffer for the DAC select |
+| ladder | schematic | two strings of 32 rppd segments from vrefn to vrefp (about 18 uA), decoupled taps, both midpoints on vcm with about 22 pF |
+| inv, nor2, clkgen | schematic | gates and the non-overlapping clock generator with delayed phases, strobes and the comparators' track phases |
+| dacsel | SPICE | reference select of one DAC bit, driven by the comparator latch |
+| int1, int2 | SPICE | unit arrays, switches, OTA, reset shorts |
+| quant1, quant2 | SPICE | summing capacitors, C_v units, transmission-gate park switches, eight comparators |
+| stage2 | SPICE | int2 and quant2 wired as in the modulator, used by the top level and the stage-2 benches alike |
+| smash_top | SPICE | the whole modulator |
+
+Stage 1 uses eight 20 x 20 um cap_cmim units per side (603 fF) for both the input and DAC1, with
+the same eight units as Ci1, so a1 = 1 by ratio. C_x is 32 units of 7 x 7 um (2.4 pF) per side
+and C_v eight more, so c = 1/4 by ratio. The comparators' hold capacitors (eight of 11.2 um per
+side) and the wiring bring q1's attenuation to 0.5, and the stage-1 taps sit at 0.5 (2k-9)/8 FS,
+the same levels as the stage-2 taps, so each quantizer has a string of its own. Stage 2 holds x2 at
+half scale: its eight units of 188 fF against Ci2 of 0.5 pF give g/2 = 3. The stage-2 DAC copy and
+C_v take their reference from the same data-driven select (`dacsel`) through a transmission gate on
+the phase. The select pair only moves while that gate is open in the other phase, so the unit never
+sees the select glitch.
 
 ## Noise
 
