@@ -11,7 +11,7 @@ inversion, long for
 DIBL} -75 -25 0 1 0.2 0.2 {}
 T {mirror diode} 290 -680 0 0 0.2 0.2 {}
 T {4x unit, ln 4
-across R1} 400 -25 0 0 0.2 0.2 {}
+across R1} 450 -40 0 0 0.2 0.2 {}
 T {18k sets 5
 uA and gm} 120 100 0 0 0.2 0.2 {}
 T {weak pull-up, about
@@ -28,8 +28,8 @@ T {threshold core
 mirror diode} 925 -625 0 1 0.2 0.2 {}
 T {mirror, long for
 supply rejection} 1400 -630 0 0 0.2 0.2 {}
-T {follower onto R6,
-closes the loop} 890 -270 0 1 0.2 0.2 {}
+T {follower onto R6, closes
+the loop} 1045 -280 0 0 0.2 0.2 {}
 T {45k, about 9 uA
 from the Vgs of
 M12} 970 -70 0 1 0.2 0.2 {}

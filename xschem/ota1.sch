@@ -46,10 +46,10 @@ PMOS diode} -1425 -125 0 0 0.2 0.2 {}
 T {holds vbn against
 CMFB kicks} -1670 -210 0 0 0.2 0.2 {}
 T {estimated wire loads} -1000 70 0 0 0.2 0.2 {}
-T {refresh 100 fF, half
-of sense} -1300 530 0 0 0.2 0.2 {}
-T {sense 200 fF, small
-to spare the output} -80 680 0 0 0.2 0.2 {}
+T {C2, C3: sense 200 fF,
+small to spare the
+output} -40 680 0 0 0.2 0.2 {}
+T {C4 to C7: refresh 100 fF, half of sense} -1580 690 0 0 0.2 0.2 {}
 T {plate switches, small for low charge injection} -1600 210 0 0 0.2 0.2 {}
 T {rst and rstb are not used inside} -2150 550 0 0 0.2 0.2 {}
 T {The sink carries 7/6 of the tail, so a slewing fold node keeps its cascode on. Most of it (M60, M61) sits on
@@ -78,8 +78,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 860 -460 0 0 {name=M20 l=1u w=1024u ng=128 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} -860 -460 0 1 {name=M21 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -600 0 0 {name=M22 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -860 -600 0 1 {name=M23 l=1u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -300 690 2 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -150 690 2 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -350 690 2 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 690 2 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -1230 460 3 0 {name=C4 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -730 460 1 0 {name=C5 model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1620 360 2 1 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -236,8 +236,8 @@ C {lab_wire.sym} -480 420 1 1 {name=l96 sig_type=std_logic lab=an}
 C {lab_wire.sym} 120 420 1 1 {name=l97 sig_type=std_logic lab=bp}
 C {lab_wire.sym} 620 420 1 1 {name=l98 sig_type=std_logic lab=bg}
 C {lab_wire.sym} 1120 420 1 1 {name=l99 sig_type=std_logic lab=bn}
-C {lab_pin.sym} -300 720 3 0 {name=l100 sig_type=std_logic lab=outp}
-C {lab_pin.sym} -150 720 3 0 {name=l101 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -350 720 3 0 {name=l100 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -100 720 3 0 {name=l101 sig_type=std_logic lab=outn}
 N 880 -600 880 -630 {}
 N 880 -460 950 -460 {}
 N 880 -320 950 -320 {}
@@ -493,6 +493,6 @@ N 900 460 1120 460 {}
 N -980 590 -980 660 {}
 N 620 590 620 660 {}
 N -1300 660 -980 660 {}
-N -980 660 -300 660 {}
-N -300 660 -150 660 {}
-N -150 660 620 660 {}
+N -980 660 -350 660 {}
+N -350 660 -100 660 {}
+N -100 660 620 660 {}
