@@ -25,9 +25,9 @@ count of 5 over a long window.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | vinp, vinn | input | analog input, 0.4 V peak differential full scale |
-| vrefp, vrefn | input | 0.8 V and 0.4 V references; about 18 uA flows through the ladder between them |
+| vrefp, vrefn | input | 0.8 V and 0.4 V references, with about 18 uA through the ladder between them |
 | clk | input | 10 MHz, 50% duty cycle, vdd levels |
-| rst | input | active high; holds both integrators with differential shorts while the clocked CMFB settles the common mode |
+| rst | input | active high, holds both integrators with differential shorts while the clocked CMFB settles the common mode |
 | d1_7 .. d1_0 | output | stage-1 thermometer code, the converter output |
 | d2_7 .. d2_0 | output | stage-2 thermometer code, for test |
 
@@ -41,17 +41,17 @@ readings of the `clkgen_timing` waveforms at tt on the schematic.
 
 | Event | Typical time |
 |---|---|
-| trk2 opens, stage-2 comparators hold x2 | at the rising edge |
+| trk2 opens and the stage-2 comparators hold x2 | at the rising edge |
 | p2 opens | 0.5 ns after the rising edge |
-| l2 rises, stage-2 comparators decide on the held x2, C_v driven | 1.3 ns |
-| p1 and p1d close; input sampled, C_x on x1, stage 2 samples x1 | 2.1 ns |
-| trk1 opens, stage-1 comparators hold q1; trk2 closes | at the falling edge |
-| l1 rises, stage-1 comparators decide | about 0.35 ns after trk1 opens |
+| l2 rises, the stage-2 comparators decide on the held x2 and drive C_v | 1.3 ns |
+| p1 and p1d close, the input is sampled, C_x joins x1 and stage 2 samples x1 | 2.1 ns |
+| trk1 opens and the stage-1 comparators hold q1, trk2 closes | at the falling edge |
+| l1 rises and the stage-1 comparators decide | about 0.35 ns after trk1 opens |
 | p1 opens, then p1d | about 1.3 ns after the falling edge |
-| p2 and p2d close, l1 falls; DAC1, the stage-2 copy and both integrators settle | 3.1 ns after the falling edge |
+| p2 and p2d close and l1 falls, then DAC1, the stage-2 copy and both integrators settle | 3.1 ns after the falling edge |
 | trk1 closes while q1 is parked at vcm | 1.8 ns after l1 falls |
 
-The margins that the clock generator's rows hold at tt are 0.86 ns of non-overlap between the p1
+The margins that the clock generator's rows hold at tt on the schematic (CI run of 522f67e) are 0.86 ns of non-overlap between the p1
 and p2 groups, l1 0.54 ns ahead of p1 opening, l2 0.75 ns inside its window, p2 closing 3.11 ns
 after the falling edge, trk1 opening 0.35 ns before l1 rises, l1 falling 1.83 ns before trk1
 closes, and trk2 opening 0.80 ns before l2 rises.
@@ -100,9 +100,9 @@ open are listed with their reasons in `signoff/pending`.
 | Comparator decision at 1 mV | 2 ns | 1.70 ns | ss_cold | schematic | CI 522f67e | met |
 | Stage-1 and stage-2 transition points | 0.25 LSB | 0.0625 and 0.168 LSB | every corner, ss_cold | schematic | CI 522f67e | met |
 | Bootstrap device stress, inputs 0.35 to 0.85 V | 1.32 V | 1.328 V | ff_cold | schematic | CI 522f67e | open |
-| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0.20 %FS at ss_cold +0.5 FS | | schematic | CI 522f67e | open: 5 of the 8 runs stop with "timestep too small" |
+| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0.20 %FS at ss_cold +0.5 FS | | schematic | CI 522f67e | open, 5 of the 8 runs stop with "timestep too small" |
 | DC mean error at +0.3 FS | 1 %FS | 0.12 %FS | tt | schematic | CI 522f67e | met |
-| Power from the supply and both references | 2.6 mW | 1.81 mW at -0.5 FS | tt | schematic | CI 522f67e | open: the tt +0.5 FS run stops early |
+| Power from the supply and both references | 2.6 mW | 1.81 mW at -0.5 FS | tt | schematic | CI 522f67e | open, the tt +0.5 FS run stops early |
 | Untrimmed offset with mismatch, 3 samples | printed | +0.39 and +0.20 %FS | tt | schematic | CI 522f67e | printed |
 | SNDR, -6 dBFS sine, worst corner, 20 mismatch seeds | 60 dB | not yet run | | model | | open |
 | SNDR at typical, stretch | 66 dB | not yet run | | model | | open |
@@ -124,7 +124,7 @@ measure most parts on their own, at tt and 1.2 V, as listed below. Those figures
 |---|---|---|---|
 | OTA1 | 1.1 mW | 1.10 mW in the fold sinks (0.920 mA), boosters and bias legs not included | ota1_ac, tt, schematic |
 | OTA2 | 0.4 mW | 0.29 mW in the fold sinks (0.238 mA) | ota2_ac, tt, schematic |
-| Bias | 0.1 mW | not measured alone; it delivers 33.5 uA (ib1) and 8.7 uA (ib2) | bias_startup, tt, schematic |
+| Bias | 0.1 mW | not measured alone, its outputs deliver 33.5 uA (ib1) and 8.7 uA (ib2) | bias_startup, tt, schematic |
 | Comparators with their track-and-hold, all 16 | 0.4 mW | 0.082 mW | cmp_offset, tt, schematic |
 | Clocks | 0.1 mW | about 0.15 mW (0.23 mW for the generator, both bootstraps and 16 comparators, less the comparators) | clkgen_timing, tt, schematic |
 | Ladder, vcm and DAC | 0.1 mW | about 7 uW in the ladder (18 uA from 0.4 V), computed from the typical resistance of the rppd segments (about 1.36 kohm each), not simulated | estimate |
@@ -161,7 +161,8 @@ stored bit.
 ![int1 settling, extracted, ss_hot](int1_settle.png)
 
 The plot shows x1 over the full-scale DAC step in the slowest corner (ss_hot) on the extracted
-int1, with the 0.1% band around the final value and the 40 ns limit. It settles at 32.8 ns. It is
+int1, with the 0.1% band around the final value and the 40 ns limit. The bench drives and loads
+int1 with its real neighbours, which are still schematics. It settles at 32.8 ns. It is
 drawn by `doc/plot_settle.py` from the run
 `signoff sim signoff/int1.toml int1_settle --corner ss_hot -j 1 --out build/settle`
 (about 4.4 CPU minutes), with `python3 doc/plot_settle.py build/settle/spec/int1_settle/ss_hot
@@ -203,7 +204,7 @@ runs.
 | Cell | Kind | Contents |
 |---|---|---|
 | ota1, ota2 | schematic | fully differential folded cascode, PMOS input at 0.3 V, cascoded NMOS sink, switched-capacitor CMFB to vcm |
-| bias | schematic | PTAT beta multiplier plus a threshold-referenced core (Vgs across rppd), summed at each output, so the current holds up at ss_cold; start-up released only when both cores run; vicm = vdd/4 |
+| bias | schematic | PTAT beta multiplier plus a threshold-referenced core (Vgs across rppd), summed at each output so that the current holds up at ss_cold, a start-up that lets go only when both cores run, and vicm at vdd/4 |
 | swboot | schematic | bootstrap for one input side, eight sampling NMOS in an isolated p-well |
 | swn, swp, swtg | schematic | NMOS, PMOS and transmission-gate unit switches |
 | cmp | schematic | StrongARM with two input pairs, a track-and-hold on each of its four gates, a NAND set-reset latch and a two-inverter buffer for the DAC select |
