@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import measure
 import modulator
-import rppd_split
+import sim_copies
 
 ROOT = pathlib.Path.cwd()
 LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
@@ -71,16 +71,16 @@ def main():
     if dcin != dcin:
         sys.exit("mod_dc: no DC input (argument or SIGNOFF_DCIN)")
 
-    # the cells with every rppd on the kit's model split at its contacts (benches/rppd_split.py)
+    # the cells with rppd and isolbox on simulation copies of the kit's models (benches/sim_copies.py)
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    cells, count = rppd_split.use_split(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    if count == 0:
-        sys.exit("mod_dc: no rppd instance in the netlist")
-    (run_dir / "cells_split.spice").write_text(cells + "\n" + rppd_split.split(rppd_split.kit_subckt(header.read_text())) + "\n")
+    cells, rppd, isolbox = sim_copies.use_copies(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    if rppd == 0 or isolbox == 0:
+        sys.exit(f"mod_dc: {rppd} rppd and {isolbox} isolbox instances in the netlist, expected both")
+    (run_dir / "cells_sim.spice").write_text(cells + "\n" + sim_copies.copies(header.read_text()))
 
     deck = [f"* sagebrush-mash whole modulator, DC input {dcin:+.3f} FS",
             f".include {header}",
-            f".include {run_dir / 'cells_split.spice'}"]
+            f".include {run_dir / 'cells_sim.spice'}"]
     deck += [f".include {ROOT / level}" for level in LEVELS]
     deck += [f".param dcin={dcin}", f".include {ROOT / 'benches/mod_bench.inc'}"]
     deck += start_state() + [".end"]
