@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlist layout test signoff mod-dc crossings clean
+.PHONY: all netlist layout test signoff mod-dc crossings logic logic-vectors clean
 
 all: netlist
 
@@ -58,6 +58,15 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/sagebrush.toml
+
+# output logic: its testbench, then the ORFS flow to routing with slack at the slow and fast corners
+logic:
+	python3 benches/logic_tb.py
+	python3 rtl/smash_dout_flow.py
+
+# the testbench vectors from the model's code streams
+logic-vectors:
+	python3 rtl/smash_dout_vectors.py
 
 # whole modulator at typical, one DC input in full-scale units
 DCIN ?= 0.5
