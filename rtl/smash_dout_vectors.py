@@ -125,9 +125,12 @@ def build():
     for length in (6, 7, 8, 10):
         for _ in range(3):
             vectors.row(thermometer(int(rng.integers(0, 9))), thermometer(int(rng.integers(1, 8))))
+        flags = []
         for k in range(length):
             rail = 0xFF if rng.integers(0, 2) else 0x00
-            vectors.row(thermometer(int(rng.integers(0, 9))), rail)
+            flags.append(vectors.row(thermometer(int(rng.integers(0, 9))), rail))
+        if flags != [0] * min(length, RUN_LENGTH - 1) + [1] * (length - RUN_LENGTH + 1):
+            raise RuntimeError(f"a burst of {length} flags on {flags}")
     vectors.row(thermometer(4), 0x01)
 
     vectors.section("burst of 12 broken after 9, then 8 more")
