@@ -15,6 +15,10 @@ export HOLD_SLACK_MARGIN = 0.25
 export SETUP_SLACK_MARGIN = 0.1
 
 export CORE_UTILIZATION = 25
+
+# Pins on the top and bottom edges only, because the power ring's via stacks fill the sides
+# and a clock pin beside them took the detailed router 21 iterations to clear.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 export PLACE_DENSITY = 0.6
 
 # Liberty's fanout limit of 8 binds the clock tree as well.
