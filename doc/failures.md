@@ -333,6 +333,25 @@ included, so they would stop at the same place. The next step is a restart from 
 voltage at a quiet instant before the stop (the low half of the clock), with the sources shifted in
 time, which starts the integration history afresh.
 
+**Simulation copies of rppd and isolbox moved the stops but did not cure them.** The whole-modulator
+bench now simulates every rppd on a copy of the kit's model with its two contact resistances as
+plain resistors outside the r3_cmc device, which gives the same resistance to nine digits at -40,
+27 and 85 C (tests/test_sim_copies.py). On the ss_hot +0.5 FS case, which stopped at 0.853 us with a
+singular matrix at a clock-generator rppd contact node, the copy ran past the stop, and from then on
+no run printed an r3_cmc warning or a singular matrix. The stops stayed: with vcm, the taps and the
+quantizer capacitors also starting charged, ss_hot +0.5 FS stopped at 0.50 us and tt +0.5 FS at
+2.35 us, each in the bootstrap's well diode with nothing else in the log. Adding a copy of the
+isolbox without the well diodes' series resistors (50 to 500 kOhm, which carry femtoamps in
+operation, so the copy answers alike in DC and AC, also tested) moved them again: in the runs before
+the sign-off run tt +0.5 FS stopped at 10.75 us, ss_hot at 5.00 and 9.40 us, ff_cold at 4.85 and
+2.90 us, and one mismatch sample at 6.15 us, each 2.6 ns after a rising clock edge (p1 closing, the
+bootstrap switches turning on) except ff_cold +0.5 FS, at a rising edge. The bench keeps both copies,
+since they remove the r3_cmc failures and the sign-off figures come from runs with them. The well
+diode only reports the failure (with a gmin of 1e-9 S its convergence test fails whenever an
+iterate moves the bootstrap's bottom plate by more than 0.1 V), so the Newton failure at the
+bootstrap's turn-on is still to be found. A restart from every node voltage (ngspice's `wric`
+writes them as `.ic` lines) at a quiet instant before the stop remains the next step.
+
 **The power of one run read 5e15 mW.** Power is now the charge of each source counted over each
 clock, and a clock with a non-finite charge or an impossible mean fails the run.
 
@@ -371,6 +390,12 @@ start every slow capacitor at its working charge (`.ic` on the MIM inner node) a
 values from a 300 ns first run with the clock stopped. The OTAs' inner nodes still start at zero, so
 x1 surges at start and vcm recovers from 618 mV, and int1_vcm_reset stays open. Setting only vcm did
 not work: the ladder taps and 3 pF of hold capacitors at 0 V pulled it from 600 to 520 mV in 1 ns.
+The start state also missed vcm's third 7 pF capacitor, added with the balanced island gates, so
+that capacitor started at 0 V and pulled vcm down at every start. int1_settle and s2fb now share one
+start state (benches/start_state.inc, start_int1.inc and the two .ctl files) that includes it. x1's
+common mode at release then reads 3.1 to 7.9 mV (10 mV) at every corner, and vcm's reset shift
+changed sign, to +5.2 to +8.5 mV: x1's common mode still surges to about 840 mV in the first clocks,
+because OTA1's inner nodes start at zero, and vcm follows it through the CMFB capacitors.
 
 **ngspice refuses a parameter `.ic` on a missing node.** A constant `.ic` on a node that does not
 exist is only a warning, but `{expression}` on one is ".ic syntax error". The extracted int1 names
