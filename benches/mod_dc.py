@@ -7,9 +7,11 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import measure
 import modulator
+from model import agree, blocks
 
 ROOT = pathlib.Path.cwd()
 LEVELS = ["spice/dacsel.spice", "spice/int1.spice", "spice/int2.spice", "spice/quant1.spice", "spice/quant2.spice",
@@ -42,6 +44,20 @@ def solver_cost(log_text):
     return found
 
 
+def model_diff_pct(run_dir, dcin):
+    table = measure.read_table(run_dir / "mod.txt")
+    circuit = modulator.read_clocks(table, modulator.window_clocks())["t1"]
+    try:
+        units, block_figures = blocks.simulate_blocks(run_dir, os.environ["SIGNOFF_HEADER"],
+                                                      os.environ["SIGNOFF_NETLIST"],
+                                                      float(os.environ["SIGNOFF_TEMP"]))
+        params, _ = blocks.build_params(units, block_figures, float(os.environ["SIGNOFF_TEMP"]))
+    except blocks.BlockError as error:
+        sys.exit(f"mod_dc: model blocks: {error}")
+    model = agree.window_codes(params, dcin, modulator.SETTLE_CLOCKS, modulator.WINDOW_CLOCKS)
+    return agree.diff_pct(model, circuit)
+
+
 def main():
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     # the DC input from the command line (mod_offset) or from the row's point (mod_dc)
@@ -69,6 +85,9 @@ def main():
     values = modulator.figures(run_dir, dcin)
     for name in PRINTED:
         print(measure.figure_line(name, values[name]))
+
+    # model from the same reset, on this corner's and sample's block figures
+    print(measure.figure_line("diff_pct", model_diff_pct(run_dir, dcin)))
 
     # cost of the run, per clock of the whole transient
     cost = solver_cost(log_text)
