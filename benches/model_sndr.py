@@ -17,23 +17,29 @@ SAMPLES = 16384
 AMPLITUDE = 0.5
 TONE_HZ = 156.25e3
 DAC2_ERROR = 0.01
-NOISE_SEED = 20261221
+# The SNDR of one record moves by about 0.5 dB with the noise seed alone, as much as a 1%
+# C_v error moves it, so every figure is taken over the same eight fixed noise seeds.
+NOISE_SEEDS = [20261221 + index for index in range(8)]
 
 
-def sndr(params, u, bin_):
-    run = loop.simulate(u, params, rng=np.random.default_rng(NOISE_SEED))
-    return spectrum.sndr_db(run.v1, bin_)
+def sndr_table(variants, u, bin_):
+    """SNDR of each parameter set on every noise seed, one row per set."""
+    runs = [variant for variant in variants for _ in NOISE_SEEDS]
+    rngs = [np.random.default_rng(seed) for _ in variants for seed in NOISE_SEEDS]
+    codes = loop.simulate_batch(u, runs, rngs).v1
+    values = [spectrum.sndr_db(row, bin_) for row in codes]
+    return np.array(values).reshape(len(variants), len(NOISE_SEEDS))
 
 
-def dac2_shift(params, u, bin_, base):
-    """Largest SNDR change over the eight C_v units, each 1% large in turn."""
-    worst = 0.0
+def dac2_variants(params):
+    """Each C_v unit 1% large and 1% small in turn."""
+    variants = []
     for unit in range(loop.COMPARATORS):
-        cv = np.array(params.cv, dtype=float)
-        cv[unit] *= 1 + DAC2_ERROR
-        shift = sndr(params.with_(cv=cv), u, bin_) - base
-        worst = max(worst, abs(shift))
-    return worst
+        for sign in (1, -1):
+            cv = np.array(params.cv, dtype=float)
+            cv[unit] *= 1 + sign * DAC2_ERROR
+            variants.append(params.with_(cv=cv))
+    return variants
 
 
 def main():
@@ -50,11 +56,16 @@ def main():
     (run_dir / "params.json").write_text(blocks.params_json(params, summary))
 
     u, bin_ = spectrum.sine(SAMPLES, AMPLITUDE, TONE_HZ)
-    base = sndr(params, u, bin_)
-    print(f"sndr_db = {base:.3f}")
-    print(f"dac2_shift_db = {dac2_shift(params, u, bin_, base):.3f}")
-    for key in ("alpha", "a1", "g", "c", "vref_fs"):
-        print(f"{key} = {summary[key]:.5f}")
+    table = sndr_table([params] + dac2_variants(params), u, bin_)
+    means = table.mean(axis=1)
+    print(f"sndr_db = {table[0].min():.3f}")
+    print(f"sndr_mean_db = {means[0]:.3f}")
+    print(f"dac2_shift_db = {np.max(np.abs(means[1:] - means[0])):.3f}")
+    for key in ("alpha", "a1", "g", "c", "vref_fs", "tau1_ns", "tau2_ns", "slew1_fs_ns", "slew2_fs_ns",
+                "swing1", "swing2"):
+        print(f"{key} = {summary[key]:.5g}")
+    print(f"gain1_db = {20 * np.log10(summary['gain1']):.2f}")
+    print(f"gain2_db = {20 * np.log10(summary['gain2']):.2f}")
     print(f"offset1_max_mv = {np.max(np.abs(summary['offsets1_mv'])):.3f}")
     print(f"offset2_max_mv = {np.max(np.abs(summary['offsets2_mv'])):.3f}")
     print(f"noise1_ufs = {summary['noise1_fs'] * 1e6:.2f}")

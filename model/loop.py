@@ -85,74 +85,104 @@ def leak_and_gain(ratio, gain):
 
 def settle(step, tau_ns, slew_fs_ns, phase_ns):
     """What an OTA delivers of a wanted output step within one phase."""
-    if tau_ns <= 0:
-        return step
-    size = abs(step)
+    plan = _settling_plan(np.atleast_1d(float(tau_ns)), np.atleast_1d(float(slew_fs_ns)), phase_ns)
+    return float(_settle(np.atleast_1d(float(step)), *plan)[0])
 
-    # linear from the start
-    if slew_fs_ns <= 0 or size <= slew_fs_ns * tau_ns:
-        return step * (1 - math.exp(-phase_ns / tau_ns))
 
-    # slewing until the remaining error equals slew times tau
-    slew_ns = size / slew_fs_ns - tau_ns
-    if slew_ns >= phase_ns:
-        return math.copysign(slew_fs_ns * phase_ns, step)
-    left = slew_fs_ns * tau_ns * math.exp(-(phase_ns - slew_ns) / tau_ns)
-    return math.copysign(size - left, step)
+def _settling_plan(tau_ns, slew_fs_ns, phase_ns):
+    """Per-run constants: linear share, largest linear step, slew rate, time constant, phase."""
+    tau_ns = np.asarray(tau_ns, dtype=float)
+    phase = np.broadcast_to(np.asarray(phase_ns, dtype=float), tau_ns.shape)
+    ideal = tau_ns <= 0
+    tau = np.where(ideal, 1.0, tau_ns)
+    share = np.where(ideal, 1.0, 1 - np.exp(-phase / tau))
+    slew = np.where((np.asarray(slew_fs_ns) > 0) & ~ideal, slew_fs_ns, np.inf)
+    return share, slew * tau, slew, tau, phase
+
+
+def _settle(step, share, linear_limit, slew, tau, phase):
+    size = np.abs(step)
+    slewing = size > linear_limit
+    if not slewing.any():
+        return step * share
+
+    # slewing until the remaining error equals slew times tau, then linear
+    with np.errstate(invalid="ignore", over="ignore"):
+        slew_ns = size / slew - tau
+        tail = size - linear_limit * np.exp(-np.maximum(phase - slew_ns, 0.0) / tau)
+    slewed = np.where(slew_ns >= phase, slew * phase, tail)
+    return np.sign(step) * np.where(slewing, slewed, size * share)
+
+
+def _stack(params, name):
+    return np.array([np.asarray(getattr(p, name), dtype=float) for p in params])
+
+
+def simulate_batch(u, params, rngs=None, x1_0=0.0, x2_0=0.0):
+    """Several loops side by side on one input, one parameter set and one generator each."""
+    u = np.asarray(u, dtype=float)
+    n, runs = len(u), len(params)
+    rngs = rngs if rngs is not None else [None] * runs
+
+    vref = _stack(params, "vref")[:, None]
+    dac1 = _stack(params, "dac1")
+    dac2 = _stack(params, "dac2")
+    cv = _stack(params, "cv") * vref
+    tap1 = _stack(params, "thresholds1")
+    tap2 = _stack(params, "thresholds2")
+    poles1, gains1 = np.array([leak_and_gain(d.sum(), p.gain1) for d, p in zip(dac1, params)]).T
+    poles2, gains2 = np.array([leak_and_gain(d.sum() / 2, p.gain2) for d, p in zip(dac2, params)]).T
+    phase = _stack(params, "phase_ns")
+    plan1 = _settling_plan(_stack(params, "tau1_ns"), _stack(params, "slew1_fs_ns"), phase)
+    plan2 = _settling_plan(_stack(params, "tau2_ns"), _stack(params, "slew2_fs_ns"), phase)
+    swing1, swing2 = _stack(params, "swing1"), _stack(params, "swing2")
+
+    white1 = np.zeros((runs, n))
+    white2 = np.zeros((runs, n))
+    for run, (p, rng) in enumerate(zip(params, rngs)):
+        if p.noise1 > 0 or p.noise2 > 0:
+            if rng is None:
+                raise ValueError("a model with noise needs a seeded numpy Generator")
+            white1[run] = rng.standard_normal(n) * p.noise1
+            white2[run] = rng.standard_normal(n) * p.noise2
+
+    d1 = np.zeros((runs, n, COMPARATORS), dtype=np.int8)
+    d2 = np.zeros((runs, n, COMPARATORS), dtype=np.int8)
+    x1 = np.empty((runs, n))
+    x2 = np.empty((runs, n))
+    q1 = np.empty((runs, n))
+    state1 = np.full(runs, float(x1_0))
+    state2 = np.full(runs, float(x2_0))
+
+    for i in range(n):
+        x1[:, i], x2[:, i] = state1, state2
+
+        # stage 2 decides first
+        bits2 = state2[:, None] >= tap2
+        sign2 = 2.0 * bits2 - 1.0
+        d2[:, i] = bits2
+
+        # stage 1 sees x1 plus the C_v charge
+        q1[:, i] = state1 + (cv * sign2).sum(axis=1)
+        bits1 = q1[:, i, None] >= tap1
+        sign1 = 2.0 * bits1 - 1.0
+        d1[:, i] = bits1
+
+        # both integrators in p2
+        dac_level1 = sign1 * vref
+        wanted1 = (dac1 * (u[i] - dac_level1)).sum(axis=1) + white1[:, i]
+        wanted2 = (dac2 * (state1[:, None] - dac_level1)).sum(axis=1) + white2[:, i]
+        new1 = poles1 * state1 + gains1 * wanted1
+        new2 = poles2 * state2 + gains2 * wanted2
+        state1 = np.clip(state1 + _settle(new1 - state1, *plan1), -swing1, swing1)
+        state2 = np.clip(state2 + _settle(new2 - state2, *plan2), -swing2, swing2)
+
+    code = d1.sum(axis=2).astype(int)
+    code2 = d2.sum(axis=2).astype(int)
+    return Run(d1=d1, d2=d2, code=code, code2=code2, x1=x1, x2=x2, q1=q1,
+               v1=dac_level(code), v2=dac_level(code2))
 
 
 def simulate(u, params=None, rng=None, x1_0=0.0, x2_0=0.0):
-    u = np.asarray(u, dtype=float)
-    p = params or Params()
-    n = len(u)
-
-    dac1 = np.asarray(p.dac1, dtype=float)
-    dac2 = np.asarray(p.dac2, dtype=float)
-    cv = np.asarray(p.cv, dtype=float) * p.vref
-    tap1 = np.asarray(p.thresholds1, dtype=float)
-    tap2 = np.asarray(p.thresholds2, dtype=float)
-    pole1, step_gain1 = leak_and_gain(dac1.sum(), p.gain1)
-    pole2, step_gain2 = leak_and_gain(dac2.sum() / 2, p.gain2)
-    noisy = p.noise1 > 0 or p.noise2 > 0
-    if noisy and rng is None:
-        raise ValueError("a model with noise needs a seeded numpy Generator")
-    white1 = rng.standard_normal(n) * p.noise1 if noisy else np.zeros(n)
-    white2 = rng.standard_normal(n) * p.noise2 if noisy else np.zeros(n)
-
-    d1 = np.zeros((n, COMPARATORS), dtype=np.int8)
-    d2 = np.zeros((n, COMPARATORS), dtype=np.int8)
-    x1 = np.empty(n)
-    x2 = np.empty(n)
-    q1 = np.empty(n)
-    v1 = np.empty(n)
-    v2 = np.empty(n)
-    state1, state2 = float(x1_0), float(x2_0)
-
-    for i in range(n):
-        x1[i], x2[i] = state1, state2
-
-        # stage 2 decides first
-        bits2 = state2 >= tap2
-        sign2 = 2.0 * bits2 - 1.0
-        d2[i] = bits2
-        v2[i] = dac_level(bits2.sum())
-
-        # stage 1 sees x1 plus the C_v charge
-        q1[i] = state1 + float(cv @ sign2)
-        bits1 = q1[i] >= tap1
-        sign1 = 2.0 * bits1 - 1.0
-        d1[i] = bits1
-        v1[i] = dac_level(bits1.sum())
-
-        # both integrators in p2
-        wanted1 = float(dac1 @ (u[i] - sign1 * p.vref)) + white1[i]
-        wanted2 = float(dac2 @ (state1 - sign1 * p.vref)) + white2[i]
-        new1 = pole1 * state1 + step_gain1 * wanted1
-        new2 = pole2 * state2 + step_gain2 * wanted2
-        state1 += settle(new1 - state1, p.tau1_ns, p.slew1_fs_ns, p.phase_ns)
-        state2 += settle(new2 - state2, p.tau2_ns, p.slew2_fs_ns, p.phase_ns)
-        state1 = min(max(state1, -p.swing1), p.swing1)
-        state2 = min(max(state2, -p.swing2), p.swing2)
-
-    return Run(d1=d1, d2=d2, code=d1.sum(axis=1).astype(int), code2=d2.sum(axis=1).astype(int),
-               x1=x1, x2=x2, q1=q1, v1=v1, v2=v2)
+    batch = simulate_batch(u, [params or Params()], [rng], x1_0, x2_0)
+    return Run(**{name: value[0] for name, value in vars(batch).items()})

@@ -154,6 +154,7 @@ def figures_from(logs, units):
                                      + [f"trip_{k}" for k in range(16)] + [f"window_{k}" for k in range(16)]))
     found.update(blocks.read_figures(logs["alpha"], ["alpha"]))
     found.update(blocks.read_figures(logs["noise"], ["sampled_v2", "rppd_v2"]))
+    found.update(model_blocks.OTA)
     return found
 
 
@@ -223,6 +224,36 @@ def test_a_unit_count_slip_moves_the_loop(tmp_path, units):
     slipped = blocks.capacitor_units(tmp_path)
     params, summary = blocks.build_params(slipped, figures_from(model_blocks.logs(slipped), slipped), 27.0)
     assert summary["c"] == pytest.approx(8 / 31)
+
+
+def test_step_figures_of_known_integrators():
+    table = model_blocks.step_table(tau1=3.0, tau2=6.0, slew1=0.1, slew2=0.15, gain1=2000.0, gain2=1000.0)
+    found = blocks.step_figures(table)
+    assert found["tau1_ns"] == pytest.approx(3.0, rel=0.03)
+    assert found["tau2_ns"] == pytest.approx(6.0, rel=0.03)
+    assert found["slew1_fs_ns"] == pytest.approx(0.1, rel=0.03)
+    assert found["slew2_fs_ns"] == pytest.approx(0.15, rel=0.03)
+    assert found["gain1"] == pytest.approx(2000.0, rel=0.01)
+    assert found["gain2"] == pytest.approx(1000.0, rel=0.01)
+    assert found["swing1"] == pytest.approx(model_blocks.SWING1, rel=0.01)
+    assert found["swing2"] == pytest.approx(model_blocks.SWING2, rel=0.01)
+
+
+def test_step_figures_swapped_stages_differ():
+    one = blocks.step_figures(model_blocks.step_table(tau1=3.0, tau2=6.0))
+    other = blocks.step_figures(model_blocks.step_table(tau1=6.0, tau2=3.0))
+    assert one["tau1_ns"] < one["tau2_ns"] and other["tau1_ns"] > other["tau2_ns"]
+
+
+def test_step_figures_refuse_a_wrong_step():
+    # a reversed stage-2 step
+    with pytest.raises(blocks.BlockError, match="steps"):
+        blocks.step_figures(model_blocks.step_table(stage2_sign=-1.0))
+    # a run that stops early
+    table = model_blocks.step_table()
+    short = {name: values[: len(values) // 2] for name, values in table.items()}
+    with pytest.raises(blocks.BlockError):
+        blocks.step_figures(short)
 
 
 # model against transistors
