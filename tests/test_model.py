@@ -274,3 +274,19 @@ def test_diff_pct_refuses_bad_codes():
         agree.diff_pct(np.full(128, 9), np.full(128, 4))
     with pytest.raises(ValueError):
         agree.diff_pct([], [])
+
+
+def test_diff_pct_on_a_synthetic_run():
+    import modulator
+    import synthetic
+
+    table = synthetic.mod_table(u=0.3)
+    circuit = modulator.read_clocks(table, modulator.window_clocks())["t1"]
+    model = agree.window_codes(loop.Params(), 0.3, modulator.SETTLE_CLOCKS, modulator.WINDOW_CLOCKS)
+    assert len(model) == len(circuit) == 128
+    # the model's loop starts at reset release, 16 clocks before the window
+    reference = loop.simulate(np.full(144, 0.3)).code[16:]
+    assert np.array_equal(model, reference)
+    expected = 100 * abs(np.mean((model - 4) / 4) - np.mean((circuit - 4) / 4))
+    assert agree.diff_pct(model, circuit) == pytest.approx(expected)
+    assert agree.diff_pct(model, circuit) < 0.5
