@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlist layout test signoff mod-dc crossings clean
+.PHONY: all netlist layout test signoff mod-dc crossings model-records clean
 
 all: netlist
 
@@ -83,3 +83,11 @@ build/crossings/%.done: netlist
 
 clean:
 	rm -rf build
+
+# Model records outside CI: the block simulations at every corner with 20 mismatch samples
+# each, then the level sweep, overload recovery and plots from their parameters.
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+model-records: $(NETLISTS)
+	signoff sim signoff/sagebrush.toml model_sndr --corner $(MODEL_CORNERS) -j 2 --samples 20 \
+	  --out build/model_records > build/model_records.log 2>&1 || { tail -20 build/model_records.log; exit 1; }
+	python3 doc/model_records.py build/model_records doc

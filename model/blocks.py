@@ -579,3 +579,14 @@ def step_figures(table):
             "tau1_ns": tau1, "tau2_ns": tau2, "slew1_fs_ns": slew1, "slew2_fs_ns": slew2,
             "swing1": abs(_at(time_ns, x1, settled(first + len(STEP_CODES) - 1))),
             "swing2": abs(_at(time_ns, x2, settled(first + len(STEP_CODES) - 1)))}
+
+
+def params_from_json(text):
+    """The model parameters that params_json wrote."""
+    fields = json.loads(text)["params"]
+    for key, value in fields.items():
+        if value is None:
+            fields[key] = math.inf
+        elif isinstance(value, list):
+            fields[key] = np.array(value, dtype=float)
+    return loop.Params(**fields)

@@ -119,9 +119,16 @@ def _stack(params, name):
 
 
 def simulate_batch(u, params, rngs=None, x1_0=0.0, x2_0=0.0):
-    """Several loops side by side on one input, one parameter set and one generator each."""
+    """Several loops side by side, one parameter set and one generator each.
+
+    u is one input for every loop, or one row of input per loop.
+    """
+    runs = len(params)
     u = np.asarray(u, dtype=float)
-    n, runs = len(u), len(params)
+    u = np.broadcast_to(u, (runs, u.shape[-1])) if u.ndim == 1 else u
+    if u.shape[0] != runs:
+        raise ValueError(f"{u.shape[0]} input rows for {runs} loops")
+    n = u.shape[1]
     rngs = rngs if rngs is not None else [None] * runs
 
     vref = _stack(params, "vref")[:, None]
@@ -170,7 +177,7 @@ def simulate_batch(u, params, rngs=None, x1_0=0.0, x2_0=0.0):
 
         # both integrators in p2
         dac_level1 = sign1 * vref
-        wanted1 = (dac1 * (u[i] - dac_level1)).sum(axis=1) + white1[:, i]
+        wanted1 = (dac1 * (u[:, i, None] - dac_level1)).sum(axis=1) + white1[:, i]
         wanted2 = (dac2 * (state1[:, None] - dac_level1)).sum(axis=1) + white2[:, i]
         new1 = poles1 * state1 + gains1 * wanted1
         new2 = poles2 * state2 + gains2 * wanted2
