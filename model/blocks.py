@@ -220,6 +220,7 @@ def noise_deck(header, netlist, units):
     ngspice has no periodic noise analysis, so the noise of this clocked circuit is an
     estimate from .noise on the p1 network alone. The ladder's rppd unit with a capacitor
     must give about kT/C, or the resistor model is silent and the figure is not trusted.
+    KLU breaks .noise, so this deck keeps the default solver.
     """
     lines = _head("model blocks: sampled noise", header, netlist)
     lines.append("vsup vdd 0 {vdd}")
@@ -364,14 +365,6 @@ def params_json(params, summary):
     fields = {key: (None if isinstance(value, float) and math.isinf(value) else value)
               for key, value in fields.items()}
     return json.dumps({"params": fields, "blocks": summary}, indent=1)
-
-
-def figure_names(units):
-    names = [name for group in unit_names(units).values() for name in group]
-    names += ["vrefp_v", "vrefn_v"] + [f"tap_{tap}" for tap in TAPS]
-    names += [f"trip_{k}" for k in range(16)] + [f"window_{k}" for k in range(16)]
-    names += ["alpha", "sampled_v2", "rppd_v2"]
-    return names
 
 
 def simulate_blocks(run_dir, header, netlist, temp_c):
