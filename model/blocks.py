@@ -33,8 +33,8 @@ GROUPS = {
 }
 # x2 is held at half scale, so its model value is twice its differential voltage in FS
 STAGE2_SCALE = 2.0
-SEARCH_STEPS = 7
-SEARCH_HALF_WIDTH_V = 0.016
+SEARCH_STEPS = 8
+SEARCH_HALF_WIDTH_V = 0.04
 NOISE_BAND_HZ = (1.0, 1e11)
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
@@ -135,7 +135,9 @@ def comparator_deck(header, netlist):
         lines.append(f"xcmp{k} ip{k} in{k} {refp} {refn} clk q{k} qb{k} trk trkb vdd 0 cmp")
         lines.append(f"xlq{k} q{k} 0 cparasitic C=100f")
         lines.append(f"xlqb{k} qb{k} 0 cparasitic C=100f")
-    lines.append(".options method=gear reltol=1e-4 trtol=12")
+    # A gmin of 1e-9 S is 0.1 uV across the 100 ohm inputs. Without it the operating point of
+    # some mismatch samples failed at ff_cold, with the ladder's rppd iterates running wild.
+    lines.append(".options method=gear reltol=1e-4 trtol=12 gmin=1e-9")
     lines += [".control", "set num_threads=1", "set numdgt=10", "op"]
     lines.append("let vrefp_v = v(vrefp)")
     lines.append("let vrefn_v = v(vrefn)")
