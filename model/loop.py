@@ -58,10 +58,6 @@ class Params:
         return replace(self, **changes)
 
 
-def ideal():
-    return Params()
-
-
 @dataclass
 class Run:
     d1: np.ndarray
@@ -161,6 +157,7 @@ def simulate_batch(u, params, rngs=None, x1_0=0.0, x2_0=0.0):
     state1 = np.full(runs, float(x1_0))
     state2 = np.full(runs, float(x2_0))
 
+    # V2 = Q9(x2), q1 = x1 + c V2, V1 = Q9(q1), x1 += u - V1, x2 += g (x1 - V1)
     for i in range(n):
         x1[:, i], x2[:, i] = state1, state2
 
