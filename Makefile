@@ -88,6 +88,8 @@ clean:
 # each, then the level sweep, overload recovery and plots from their parameters.
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 model-records: $(NETLISTS)
+	@mkdir -p build
+	echo "$$(git rev-parse --short HEAD), $$(date -u +%F)" > build/model_records.commit
 	signoff sim signoff/sagebrush.toml model_sndr --corner $(MODEL_CORNERS) -j 2 --samples 20 \
 	  --out build/model_records > build/model_records.log 2>&1 || { tail -20 build/model_records.log; exit 1; }
 	python3 doc/model_records.py build/model_records doc

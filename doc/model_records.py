@@ -34,13 +34,16 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def read_run(folder):
+    """Figures and parameters of one run, or None and the reason of a run that failed."""
     figures = {}
-    for line in (folder / "command.log").read_text().splitlines():
+    text = (folder / "command.log").read_text() if (folder / "command.log").exists() else ""
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if "sndr_db" not in figures:
-        raise SystemExit(f"{folder}: no sndr_db, the run failed")
+    if "sndr_db" not in figures or not (folder / "params.json").exists():
+        reasons = [line for line in text.splitlines() if line.startswith("model_sndr:")]
+        return None, (reasons[-1] if reasons else "no figures in command.log")
     return figures, blocks.params_from_json((folder / "params.json").read_text())
 
 
@@ -52,7 +55,16 @@ def collect(run_dir):
         samples = sorted(base.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
         if not nominal.is_dir():
             raise SystemExit(f"{nominal}: missing")
-        runs[corner] = {"nominal": read_run(nominal), "samples": [read_run(path) for path in samples]}
+        figures, params = read_run(nominal)
+        if figures is None:
+            raise SystemExit(f"{nominal}: {params}")
+        runs[corner] = {"nominal": (figures, params), "samples": [], "failed": []}
+        for path in samples:
+            figures, params = read_run(path)
+            if figures is None:
+                runs[corner]["failed"].append((path.name, params))
+            else:
+                runs[corner]["samples"].append((figures, params))
     return runs
 
 
@@ -128,12 +140,14 @@ def level_plot(sweeps, path):
     plt.close(figure)
 
 
-def source_state():
+def source_state(run_dir):
+    """Commit and date of the run, as the Makefile noted them before it started."""
+    noted = run_dir.parent / (run_dir.name + ".commit")
+    if noted.exists():
+        return noted.read_text().strip()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    name = commit.stdout.strip() or "unknown"
-    return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    return f"{commit.stdout.strip() or 'unknown'} (commit when the records were written), " \
+           f"{datetime.date.today().isoformat()}"
 
 
 def main():
@@ -144,6 +158,7 @@ def main():
     runs = collect(run_dir)
     block_cpu = sum(figures["cpu_s"] for corner in runs.values()
                     for figures, _ in [corner["nominal"]] + corner["samples"])
+    finished = sum(1 + len(runs[corner]["samples"]) for corner in CORNERS)
 
     sweeps = {corner: level_sweep(runs[corner]["nominal"][1]) for corner in CORNERS}
     recoveries = {corner: overload(runs[corner]["nominal"][1]) for corner in CORNERS}
@@ -153,9 +168,9 @@ def main():
     own_cpu = time.process_time() - start
 
     lines = ["# Model records", "",
-             f"These figures come from `make model-records` on commit {source_state()}, run on "
-             f"{datetime.date.today().isoformat()}. Every figure is from the behavioural model, on "
-             "parameters from the block simulations of the transistor schematics at that corner.", "",
+             f"These figures come from `make model-records` on commit {source_state(run_dir)}. "
+             "Every figure is from the behavioural model, on parameters from the block simulations "
+             "of the transistor schematics at that corner.", "",
              "## Nominal devices", "",
              "The SNDR is the lowest of eight fixed noise seeds at -6 dBFS and 156.25 kHz, 16,384 samples. "
              "The DAC2 shift is the largest change of the eight-seed mean SNDR when one C_v unit is made "
@@ -171,18 +186,23 @@ def main():
     lines += ["", "## Mismatch samples", "",
               "Each sample draws the kit's mismatch for every capacitor unit and comparator, and the model "
               "runs on that draw.", "",
-              "| Corner | Samples | Lowest SNDR (dB) | Median (dB) | Highest (dB) | Worst sample "
+              "| Corner | Samples run | Failed | Lowest SNDR (dB) | Median (dB) | Highest (dB) "
               "| Largest comparator offset (mV) |",
               "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        samples = runs[corner]["samples"]
+        samples, failed = runs[corner]["samples"], runs[corner]["failed"]
         if not samples:
-            lines.append(f"| {corner} | 0 | | | | | |")
+            lines.append(f"| {corner} | 0 | {len(failed)} | | | | |")
             continue
         values = np.array([figures["sndr_db"] for figures, _ in samples])
         offsets = max(max(figures["offset1_max_mv"], figures["offset2_max_mv"]) for figures, _ in samples)
-        lines.append(f"| {corner} | {len(values)} | {values.min():.2f} | {np.median(values):.2f} "
-                     f"| {values.max():.2f} | {int(np.argmin(values)) + 1} | {offsets:.1f} |")
+        lines.append(f"| {corner} | {len(values) + len(failed)} | {len(failed)} | {values.min():.2f} "
+                     f"| {np.median(values):.2f} | {values.max():.2f} | {offsets:.1f} |")
+    failures = [(corner, name, reason) for corner in CORNERS for name, reason in runs[corner]["failed"]]
+    if failures:
+        lines += ["", "These samples gave no figure:", ""]
+        lines += [f"- {name}: {reason.removeprefix('model_sndr: ').split(', see ')[0]}"
+                  for _, name, reason in failures]
     lines += ["", "## SNDR against input level", "",
               f"Mean of {LEVEL_SEEDS} noise seeds, nominal devices (doc/model_sndr_level.png).", "",
               "| Level (dBFS) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
@@ -199,8 +219,8 @@ def main():
         text = f"over {OVERLOAD_AFTER}" if r["never"] else str(r["recovery"])
         lines.append(f"| {corner} | {text} | {r['x2_peak']:.2f} | {r['x2_clean']:.2f} |")
     lines += ["", "## Cost", "",
-              f"The block simulations and model runs took {block_cpu / 60:.1f} CPU minutes over "
-              f"{sum(1 + len(runs[c]['samples']) for c in CORNERS)} runs, and this script "
+              f"The block simulations and model runs took {block_cpu / 60:.1f} CPU minutes over the "
+              f"{finished} runs that gave figures, and this script "
               f"{own_cpu / 60:.1f} CPU minutes. doc/model_spectrum.png shows the spectrum at {worst}, "
               "the corner with the lowest nominal SNDR.", ""]
     (doc_dir / "model_records.md").write_text("\n".join(lines))
