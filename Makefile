@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlist layout test signoff mod-dc crossings schematic-png logic logic-vectors clean
+.PHONY: all netlist layout test signoff mod-dc crossings schematic-png logic logic-vectors model-records clean
 
 all: netlist
 
@@ -106,3 +106,13 @@ doc/%_schematic.png: xschem/%.sch $(wildcard xschem/*.sym)
 
 clean:
 	rm -rf build
+
+# Model records outside CI: the block simulations at every corner with 20 mismatch samples
+# each, then the level sweep, overload recovery and plots from their parameters.
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+model-records: $(NETLISTS)
+	@mkdir -p build
+	echo "$$(git rev-parse --short HEAD), $$(date -u +%F)" > build/model_records.commit
+	signoff sim signoff/sagebrush.toml model_sndr --corner $(MODEL_CORNERS) -j 2 --samples 20 \
+	  --out build/model_records > build/model_records.log 2>&1 || { tail -20 build/model_records.log; exit 1; }
+	python3 doc/model_records.py build/model_records doc
