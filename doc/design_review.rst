@@ -23,7 +23,7 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        and g = 4 the ideal loop gives 59.5 dB at -6 dBFS.
      - 9-level quantizers and g = 6 (pole at -0.5). Stage 2 integrates x1 - V1, never q1 - V1.
      - ``int2`` wiring (x1 sampled, DAC1 copy subtracted); ``s2fb`` rows ``x2_step`` and
-       ``q1_step``. The model rows are not built yet (pending).
+       ``q1_step``; ``model_sndr`` (the loop model on each corner's block simulations).
    * - DR-2
      - critical
      - Two-pair comparators are exact only at equal common modes; x2 at 0.54 V against taps at
@@ -47,12 +47,12 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        40 ns at ss_hot.
      - 70 deg in p2, gm 2 mS, switch resistance in the budget; 32 ns or less on the schematic at
        the slow corners.
-     - ``int1_settle`` at every corner; extracted once int1 is drawn (pending).
+     - ``int1_settle`` at every corner; extracted in ``signoff/int1.toml`` (open while its bench's neighbours are undrawn).
    * - DR-5
      - major
      - A comparator offset sigma of 10 mV costs 1 to 1.5 dB of worst-seed SNDR.
      - Stage-1 offset sigma 5 mV or less; the model draws each seed's offsets.
-     - ``cmp_offset`` with mismatch samples, row ``cmp_offset_sigma``. The model part is pending.
+     - ``cmp_offset`` with mismatch samples, row ``cmp_offset_sigma``; ``model_sndr_seeds`` takes each seed's 16 offsets from a comparator search with that seed's mismatch.
    * - DR-6
      - major
      - Eight StrongARMs take 75 to 110 fF of gate charge from the floating q1 at L1.
@@ -66,14 +66,14 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Own rows: an off-level DC point at +0.3 FS, and the sign and size of the q1 and x2 steps.
        The reversed stage-2 output is planted as a fault.
      - ``mod_dc`` at +0.3 FS (``dc_off_level``, ``dc_off_stage2``, ``dc_off_loop``), ``s2fb``
-       step rows, the faults ``reversed_stage2`` and ``swapped_x2``. Holding +0.3 FS against the
-       model is pending with the model.
+       step rows, the faults ``reversed_stage2`` and ``swapped_x2``. The model's agreement is held at
+       the locked -0.5 and +0.5 FS points (``model_agree``), not at +0.3 FS.
    * - DR-8
      - major
      - A 100 uA ladder through the bench's 10 ohm moves each reference by 1 mV.
      - Ladder current 20 uA or less; the model will run on the on-chip reference levels.
-     - ``mod_dc`` prints ``vref_mv``, the on-chip reference difference. ``diff_pct`` is pending
-       with the model.
+     - ``mod_dc`` prints ``vref_mv``, the on-chip reference difference; the model takes the
+       ladder's taps and references from its block simulation; ``mod_dc`` prints ``diff_pct``.
    * - DR-9
      - major
      - Eleven whole-modulator runs at 12 to 25 minutes each overrun CI on 2 cores.
@@ -96,7 +96,7 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Stage 2 saturates in about 7.5% of clocks, so a flag on one saturated code fires
        constantly. A bubble correction unlike the ones count adds an unshaped error.
      - Flag after 8 saturated stage-2 codes in a row; the code is the ones count of T1.
-     - ``logic_tb`` vectors, not built yet (pending). The benches count ones already.
+     - ``logic_tb``: 6- and 7-clock saturation bursts must not flag, 8- and 10-clock bursts must; the fault ``late_overload``.
 
 
 Review of the first transistor cut
@@ -152,7 +152,7 @@ Review of the first transistor cut
      - Both ff_cold whole-modulator runs stall with "timestep too small" in the isolated-well
        diode, whose series resistors leave an internal node without capacitance.
      - A cure on the simulation side that keeps the circuit, checked on every corner and input.
-     - Not cured. abstol 1e-10 A and vntol 10 uV in ``benches/mod_bench.inc`` ran the first case through, but most runs still stop at a clock edge; the diode is only where ngspice notices the failed iterates, which start around the ladder and references (doc/failures.md). ``dc_corners`` and the other whole-modulator rows stand in ``signoff/pending``.
+     - Not cured. abstol 1e-10 A and vntol 10 uV in ``benches/mod_bench.inc`` ran the first case through, but most runs still stop at a clock edge. Simulation copies of rppd (contact resistances outside the r3_cmc device) and of the isolbox (no series resistors in its well diodes), made by ``benches/sim_copies.py`` and tested against the kit's devices, removed the r3_cmc failures, but five of the eight DC runs still stop 2.6 ns after a rising clock edge, as the bootstraps turn on (doc/failures.md). ``dc_corners`` and the other whole-modulator rows stand in ``signoff/pending``.
    * - DR-19
      - major
      - A whole-modulator run cost 19 CPU minutes at ss_cold, and twelve of them made CI 62 to

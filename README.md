@@ -82,9 +82,11 @@ time. This is listed in `signoff/pending` as a miss of the plan.
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with NumPy, pytest and KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the sign-off command that judges the benches against the
-specification's limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice 45, xschem, Magic and Netgen, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy,
+pytest, pydsm (a reference loop in the model's tests, built against Debian's libopenblas-dev) and
+KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the sign-off command that judges the
+benches against the specification's limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every failing item is listed in `signoff/pending`.
 
 ## Commands
@@ -105,8 +107,21 @@ the schematic it is compared with (`make netlist` does this too):
 
 `make signoff` runs the sign-off of the modulator (`signoff/sagebrush.toml`). The first
 integrator has a configuration of its own (`signoff/int1.toml`), which checks its layout (DRC,
-LVS, a planted layout fault) and simulates its settling on the extracted netlist. `.ci/run` is what CI runs: it builds the netlists, runs the
-tests and then both configurations.
+LVS, a planted layout fault) and simulates its settling on the extracted netlist. `.ci/run` is
+what CI runs: it builds the netlists, runs the tests and then both configurations side by side.
+
+The output logic (`rtl/smash_dout.sv`) has its testbench in Icarus and a flow script through the
+kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`); `make logic` runs both, and `make logic-vectors`
+writes the testbench's vectors again from the loop model.
+
+The loop model (`model/`) takes its parameters from block simulations at each corner
+(`benches/model_sndr.py`). The records too long for CI (20 mismatch seeds at every corner, SNDR
+against input level, recovery from overload, and the plots in doc/) are written by
+
+    make model-records
+
+and collected in doc/model_records.md. The datasheet's schematic images come from
+`make schematic-png`, which needs xvfb.
 
 Run each block's shortest bench at the crossings of the specification's ranges (fast and hot at
 1.08 V, slow transistors with fast passives, fast transistors with slow passives), outside CI, and
