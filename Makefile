@@ -85,11 +85,13 @@ clean:
 	rm -rf build
 
 # Model records outside CI: the block simulations at every corner with 20 mismatch samples
-# each, then the level sweep, overload recovery and plots from their parameters.
+# each, then the level sweep, overload recovery and plots from their parameters. The records
+# are written with any failed sample listed, and the target then fails as signoff did.
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 model-records: $(NETLISTS)
 	@mkdir -p build
 	echo "$$(git rev-parse --short HEAD), $$(date -u +%F)" > build/model_records.commit
 	signoff sim signoff/sagebrush.toml model_sndr --corner $(MODEL_CORNERS) -j 2 --samples 20 \
-	  --out build/model_records > build/model_records.log 2>&1 || { tail -20 build/model_records.log; exit 1; }
-	python3 doc/model_records.py build/model_records doc
+	  --out build/model_records > build/model_records.log 2>&1; status=$$?; \
+	  tail -8 build/model_records.log; \
+	  python3 doc/model_records.py build/model_records doc && exit $$status
