@@ -134,6 +134,33 @@ The bias generator with both OTAs held in reset draws 1.32 mA (1.58 mW) in bias_
 1.6 mW budgeted for the three. The OTA benches each carry a replica OTA and a second bias
 generator, so their supply current is not a figure of one block.
 
+## Output logic
+
+`rtl/smash_dout.sv` turns the two thermometer codes into the converter's output. It is
+synthesisable SystemVerilog, closed through the kit's stock OpenROAD flow at 10 MHz.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | the modulator's CLK |
+| rst | input | synchronous, active high |
+| d1[7:0], d2[7:0] | input | the stage-1 and stage-2 thermometer codes (bit 0 is the lowest threshold) |
+| code[3:0] | output | ones count of d1, registered; 4 is a zero input, and reset gives 4 |
+| overload | output | asserted after eight stage-2 codes in a row at either rail, cleared by the first code off the rails |
+
+d1 is taken on the rising edge, about 50 ns after the stage-1 latch settled on the falling edge,
+and d2 on the falling edge, because stage 2 latches only about 2.5 ns after the rising edge. After
+each rising edge both outputs belong to the clock period that just ended. A bubble in d1 costs one
+level at most, since the ones count never needs a bubble correction. Stage 2 sits at a rail in
+about 7.5% of clocks in normal operation, so the flag waits for eight in a row. The flow script
+assumes these input and output delays (rtl/flow/smash_dout.sdc):
+
+| Signal | Referenced to | Latest | Earliest |
+|---|---|---|---|
+| d1 | falling edge | 5 ns | 0.5 ns |
+| d2 | rising edge | 8 ns | 1 ns |
+| rst | rising edge | 20 ns | 0 ns |
+| code, overload | rising edge | 20 ns | 0 ns |
+
 ## Schematics
 
 The leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`. The two below are
@@ -192,10 +219,26 @@ instances against about 150), which more than doubles the cost of a run.
 
 ## Model
 
-The model's spectrum and its SNDR against input level will be shown here once the Python model
-runs.
+The behavioural model (`model/loop.py`) runs the loop equations above clock by clock, with each
+term taken from the circuit: every DAC1, stage-2 and C_v unit and the coefficients a1, g, c and
+alpha from the capacitor values, the sixteen thresholds with the ladder's taps and each
+comparator's trip point, the reference levels as the chip sees them, finite OTA gain as a leak and
+a step-gain error, settling with the OTAs' time constant and slew rate in the phase time, the
+outputs' swing limits, and seeded input-referred noise. `benches/model_sndr.py` takes these from
+block simulations of the transistor schematics at the same corner and, for a mismatch sample, with
+that sample's kit mismatch (the capacitor units, the ladder and a trip search on all sixteen
+comparators, q1's attenuation from an AC run of quant1, and a step of each integrator with its
+real bias, ladder and select). With ideal blocks the model gives 64.4 dB at -6 dBFS (9 levels,
+g = 6, 16,384 samples), within 0.1 dB of the equivalent single loop run in pydsm.
 
-![Model spectrum](model_spectrum.png)
+SNDR_MODEL_PLACEHOLDER
+
+The records too long for CI (every corner with 20 mismatch samples, SNDR against input level and
+recovery from overload) are in doc/model_records.md, made by `make model-records`. The loop
+stays stable up to about -3 dBFS (66.6 dB at tt), and after a +1 dBFS burst it recovers within
+five clocks at every corner.
+
+![Model spectrum at -6 dBFS, ss_cold](model_spectrum.png)
 
 ![Model SNDR against input level](model_sndr_level.png)
 
@@ -228,6 +271,10 @@ sees the select glitch.
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the
-thermal noise of this clocked circuit is an estimate from the sampling capacitors (kT/C with
-4.8 pF per side, about 4e-10 V^2 in band) and not a simulated figure. No `.noise` run is made yet.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of
+this clocked circuit is an estimate from `.noise`, not a simulated figure. The model's block
+simulation runs `.noise` on the stage-1 sampling network in p1 (the bootstrapped switches and the
+input units, checked against kT/C on one rppd unit so that a silent resistor model is caught) and
+takes p2 as equal. OTA1's own noise, the DAC switches and stage 2 are not in the estimate yet
+(signoff/pending). The plan's budget for all thermal noise in band is about 4e-10 V^2, -76 dBc at
+-6 dBFS and 85 C.

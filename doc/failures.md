@@ -435,3 +435,17 @@ lower end now jogs 1 um on M3.
 **The first extraction loaded OTA1's CMFB.** With its capacitors a row away from their switches,
 the switched nodes carried 80 to 114 fF of wiring, unequal between the sides. The capacitors now sit
 beside their switches, mirrored, which leaves 33 to 58 fF.
+
+## Model and output logic
+
+**Eight of eighty records samples gave no model figure.** The comparator deck stopped with
+"timestep too small" in seven, and one mismatch draw tripped 15.9 mV off its tap, at the edge of
+a 16 mV search. The trip search now spans 40 mV in eight halvings with a gmin of 1e-9 S, and one
+ff_cold sample of the records still stops (doc/model_records.md).
+
+**The model's +0.5 FS limit cycle needed the comparator's tie rule.** From x2 = -1 FS at +0.5 FS,
+q1 lands exactly on the 0.875 FS threshold, so the cycle of the plan (T1 alternating 4 and 8)
+appears only when a comparator decides 1 at q1 equal to its threshold, which the model does.
+
+**The logic flow's detailed router took 21 iterations.** With pins on every edge, the clock pin
+sat beside the power ring's via stacks. With every pin on the top and bottom edges it takes 3.
