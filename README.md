@@ -24,61 +24,64 @@ budgets are described in [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Every figure below comes from one CI run, `.ci/run` of commit 522f67e in a clean clone on
+Every figure below comes from one CI run, `.ci/run` of commit 10a3918 in a clean clone on
 2026-12-21 (8 cores). The first integrator's settling is also simulated from its extracted layout
-(signoff/int1.toml); every other figure is on the transistor schematics. "Worst" is the worst
-value over the corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Rows not met stand
-in `signoff/pending` with their reasons, and doc/failures.md says what was tried.
+(signoff/int1.toml), the SNDR rows come from the loop model on each corner's block simulations,
+and every other figure is on the transistor schematics. "Worst" is the worst value over the
+corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Rows not met stand in
+`signoff/pending` with their reasons, and doc/failures.md says what was tried.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| int1 settling to 0.1% of a full-scale step, int1 extracted | 40 ns | 32.8 ns | ss_hot | met with int1 extracted; open in signoff until the neighbours in its bench are drawn |
-| int1 settling, schematic | 40 ns | 30.9 ns | ss_hot (22.5 at tt) | met, schematic |
-| int1 settling, schematic target at the slow corners (own row) | 32 ns | 30.9 ns | ss_hot | met, schematic |
-| int1 settling at an input common mode of 0.55 and 0.65 V (own row) | 40 ns | 31.2 ns | ss_hot, 0.55 V | met, schematic |
-| int1 layout: DRC, LVS, planted layout fault | 0 markers, match, caught | 0, match, caught | 437 x 448 um | met |
+| int1 settling to 0.1% of a full-scale step, int1 extracted | 40 ns | 33.1 ns | ss_hot | met with int1 extracted; open in signoff until the neighbours in its bench are drawn |
+| int1 settling, schematic, and the slow-corner target (own row) | 40 and 32 ns | 31.4 ns | ss_hot (22.5 at tt) | met, schematic |
+| int1 settling at an input common mode of 0.55 and 0.65 V (own row) | 40 ns | 31.8 ns | ss_hot, 0.55 V | met, schematic |
+| int1 layout: DRC, LVS, planted layout fault | 0 markers, match, caught | 0, match (171 devices), caught | 437 x 448 um | met |
 | OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | met, schematic, also at 0.55 and 0.65 V |
 | OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | met, schematic |
 | OTA gain, stretch | 70 dB | 67.8 and 65.6 dB | ss_hot | stretch, missed |
 | Bias start-up after a 1 us supply ramp | 5 us | 1.01 us | ss_cold | met, schematic |
-| Stage-2 feedback margin before the stage-1 hold | 5 ns | 33.8 ns | ss_cold | met, schematic |
-| q1 step for a stage-2 code from all zeros to all ones (own row) | 0.8 to 1.2 | 0.98 to 1.13 | ss_cold, tt | met, schematic |
-| x2 step for a known x1 - V1 (own row) | 0.8 to 1.2 | 0.836 | ss_hot | met, schematic |
+| Stage-2 feedback margin before the stage-1 hold | 5 ns | 33.7 ns | ss_cold | met, schematic |
+| q1 step for a stage-2 code of all ones, x2 step for a known x1 - V1 (own rows) | 0.8 to 1.2 | 0.98 to 1.13, 0.836 | ss_cold and tt, ss_hot | met, schematic |
 | Comparator offset sigma, 20 mismatch samples (own row) | 5 mV | 4.10 mV | tt | met, schematic |
 | Comparator decision at 1 mV, hysteresis, strobe kick, power of all 16 (own rows) | 2 ns, 0.5 mV, 5 mV, 0.4 mW | 1.70 ns, 0.07 mV, 0.37 mV, 0.08 mW | ss_cold, tt, ff_cold, tt | met, schematic |
-| Stage-1 transition points, stage-2 step, alpha (own rows) | 0.25 LSB, -1.25 to -0.75, 0.49 to 0.51 | 0.0625 LSB, -1.00, 0.4987 | every corner, every corner, ss_cold | met, schematic |
-| q1 common mode at the stage-1 hold, vcm movement in the quantizer bench (own rows) | 10 mV, 5 mV | 1.7 mV, 3.4 mV | ss_cold, ff_cold | met, schematic |
-| Stage-2 transition points and x2 common mode, x2 from the real int2 (own rows) | 0.25 LSB, 10 mV | 0.168 LSB, 5.4 mV | ss_cold, ss_hot | met, schematic (search windows at ss_hot up to 0.34 LSB wide) |
-| Clock generator: non-overlap, strobe and track-phase order (own rows) | 0.2 to 1 ns margins | all met | | met, schematic |
+| Stage-1 and stage-2 transition points (own rows) | 0.25 LSB | 0.0625 and 0.168 LSB | every corner, ss_cold | met, schematic |
+| q1 and x2 common mode at their strobes, vcm in the quantizer bench (own rows) | 10, 10 and 5 mV | 1.7, 5.4 and 3.4 mV | ss_cold, ss_hot, ff_cold | met, schematic |
+| Clock generator: non-overlap, strobe and track-phase order (own rows) | 0.2 to 1 ns margins | all met | ff_cold | met, schematic |
 | Bootstrap device stress, inputs 0.35 to 0.85 V (own row) | 1.32 V | 1.328 V | ff_cold | open |
-| Reset leaves vcm and x1's common mode alone (own rows) | 5 and 10 mV | -16.2 and -10.4 mV | ss_cold, ss_hot | open: the bench's start, not reset (signoff/pending) |
-| DC mean error at +0.3 FS, stage-2 activity (own rows) | 1 %FS, 16 clocks | 0.12 %FS, 112 clocks | tt | met, schematic |
-| Loop equations held on every clock at +0.3 FS (own row) | 0 clocks | 22 clocks | tt | open: large x2 steps come out at 0.87 to 0.91 of ideal |
-| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0 %FS at tt -0.5, ff_cold +0.5; 0.20 %FS at ss_cold +0.5 | | open: 5 of the 8 runs stop with "timestep too small" |
+| x1's common mode at release, vcm through reset (own rows) | 10 and 5 mV | 7.9 and 8.5 mV | ff_cold | met, and open: the bench's start-up surge, not reset (signoff/pending) |
+| SNDR at -6 dBFS, nominal devices | 60 dB | 63.2 dB | ss_cold | met, model |
+| SNDR at -6 dBFS, 20 mismatch seeds | 60 dB | 62.2 dB | ss_hot, seed 10 | met, model |
+| SNDR at typical, stretch | 66 dB | 63.8 dB | tt | stretch, missed, model |
+| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | 0.52 dB | ss_hot | met, model |
+| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0 %FS at tt -0.5, ss_cold -0.5 and +0.5 FS | | open: 5 of the 8 runs stop with "timestep too small" |
+| 128-clock means, model against transistors | 0.5 %FS | 0.20 %FS | tt and ss_cold, -0.5 FS | open: no figure where the transistor run stops |
+| DC mean error at +0.3 FS, stage-2 activity (own rows) | 1 %FS, 16 clocks | 0.12 %FS, 110 clocks | tt | met, schematic |
+| Loop equations held on every clock at +0.3 FS (own row) | 0 clocks | 27 clocks | tt | open: large x2 steps come out at 0.87 to 0.92 of ideal |
 | Power from the supply and both references | 2.6 mW | 1.81 mW at -0.5 FS (1.81 at +0.3 FS) | tt | open: the tt +0.5 FS run stops early |
-| Untrimmed offset with mismatch, 3 samples (stretch) | printed | +0.39 and +0.20 %FS | tt | stretch |
-| Model rows, logic rows | | | | not built yet |
+| vcm movement in a clock, whole modulator (own row) | 5 mV | 21.0 mV | tt, first reset clock | open |
+| Untrimmed offset with mismatch, 3 samples (stretch) | printed | +0.59 and +0.78 %FS | tt | stretch; the third sample stops |
+| Output logic: testbench failures, unknowns after reset, setup and hold slack, routing violations | 0, 0, 0 ns, 0 ns, 0 | 0, 0, 29.0 ns, 0.23 ns, 0 | slow and fast Liberty corners | met, logic |
 
-The planted faults `reversed_stage2` (stage-2 quantizer inputs swapped) and `swapped_x2` (x2p and
-x2n crossed inside `stage2`) are both caught by the q1-step row of `s2fb` at every corner, and
-`ci_unit_on_dac_line` (one Ci1 unit's plate dropped on a DAC line in the layout script) by the LVS.
+The planted faults are all caught: `reversed_stage2` (stage-2 quantizer inputs swapped) and
+`swapped_x2` (x2p and x2n crossed inside `stage2`) by the q1-step row of `s2fb` at every corner
+(q1 step -0.96 to -1.03), `dac1_unit_short` (one DAC1 unit drawn 20 x 18 um) by the model's SNDR
+row (51.4 to 53.0 dB at every corner), `late_overload` (the overload flag decoded one clock late) by
+the logic testbench (29 failures), and `ci_unit_on_dac_line` (one Ci1 unit's plate dropped on a DAC
+line in the layout script) by the LVS.
 
 The whole-modulator runs are still the open problem. Five of the eight runs at -0.5 and +0.5 FS
-stop with "timestep too small" (tt +0.5 FS at 2.45 us, ss_cold -0.5 FS at 2.35 us, ss_hot at 7.75
-and 0.85 us, ff_cold -0.5 FS at 6.15 us), and so does one of the three mismatch samples (5.35 us).
-Every stop comes with Newton iterates running wild at the kit's r3_cmc resistors, in the ladder
-and in a clock-generator delay resistor (doc/failures.md lists the eight changes tried). The runs
-that go through read a mean code of exactly 2 at tt -0.5 FS and 6 at ff_cold +0.5 FS, 0.20 %FS
-off at ss_cold +0.5 FS, and 0.12 %FS off at the +0.3 FS point, where the stage-2 code changes on
-112 of the 128 window clocks. They take about 1,100 Newton iterations and 45 CPU minutes each with
-eight runs in parallel. The two untrimmed mismatch samples that ran through read +0.39 and
-+0.20 %FS.
+stop with "timestep too small" (tt +0.5 FS at 10.75 us, ss_hot at 5.00 and 9.40 us, ff_cold at
+4.85 and 2.90 us), each 2.6 ns after a rising clock edge as the bootstraps turn on, and so does one
+of the three mismatch samples (6.15 us). The runs that go through read a mean code of exactly 2 at
+tt -0.5 FS and at ss_cold -0.5 FS and 6 at ss_cold +0.5 FS, and the model run from the same reset
+on the same corner's block figures agrees within 0.20 %FS. A run that goes through takes about
+1,100 Newton iterations a clock and 20 to 26 CPU minutes.
 
-The CI run took 91 minutes of wall time and 495 CPU minutes on this machine's 8 cores (659 in the
-cut before), with the two configurations one after the other. Both are over the plan's 40 minutes
-and 240 CPU minutes, and the CI depends on this machine's 8 cores. The whole-modulator runs that go
-through cost about 45 CPU minutes each against the 15 that the plan budgets, and they set the wall
-time. This is listed in `signoff/pending` as a miss of the plan.
+The CI run took 61 minutes of wall time and 337 CPU minutes on this machine's 8 cores, with the two
+configurations side by side (91 and 495 in the cut before). Both are over the plan's 40 minutes and
+240 CPU minutes, and the CI depends on this machine's 8 cores. This is listed in `signoff/pending`
+as a miss of the plan.
 
 ## Tools
 

@@ -51,7 +51,7 @@ readings of the `clkgen_timing` waveforms at tt on the schematic.
 | p2 and p2d close and l1 falls, then DAC1, the stage-2 copy and both integrators settle | 3.1 ns after the falling edge |
 | trk1 closes while q1 is parked at vcm | 1.8 ns after l1 falls |
 
-The margins that the clock generator's rows hold at tt on the schematic (CI run of 522f67e) are 0.86 ns of non-overlap between the p1
+The margins that the clock generator's rows hold at tt on the schematic (CI run of 10a3918) are 0.86 ns of non-overlap between the p1
 and p2 groups, l1 0.54 ns ahead of p1 opening, l2 0.75 ns inside its window, p2 closing 3.11 ns
 after the falling edge, trk1 opening 0.35 ns before l1 rises, l1 falling 1.83 ns before trk1
 closes, and trk2 opening 0.80 ns before l2 rises.
@@ -80,35 +80,38 @@ the whole pin range except for the few millivolts noted in the results.
 
 ## Results
 
-Each figure is marked by where it comes from: the Python model, the transistor schematic, or the
-extracted layout. Unless the row names another run, it is the worst over the corners tt, ss_hot,
-ss_cold and ff_cold in the CI run of commit 522f67e (`.ci/run` in a clean clone). The rows still
-open are listed with their reasons in `signoff/pending`.
+Each figure is marked by where it comes from: the Python model on block simulations of the
+schematics, the transistor schematic, the extracted layout, or the output logic. It is the worst
+over the corners tt, ss_hot, ss_cold and ff_cold in the CI run of commit 10a3918 (`.ci/run` in a
+clean clone), unless a corner is named. The rows still open are listed with their reasons in
+`signoff/pending`.
 
 | Row | Limit | Worst | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
-| int1 settling to 0.1% of a full-scale DAC step | 40 ns | 32.8 ns | ss_hot | extracted | CI 522f67e | met with int1 extracted, open until its neighbours are drawn |
-| int1 settling | 40 ns | 30.9 ns | ss_hot | schematic | CI 522f67e | met |
-| int1 settling at an input common mode of 0.55 and 0.65 V | 40 ns | 31.2 ns | ss_hot | schematic | CI 522f67e | met |
-| int1 layout: DRC, LVS, planted layout fault | 0, match, caught | 0, match, caught | | extracted | CI 522f67e | met |
-| OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | schematic | CI 522f67e | met |
-| OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | schematic | CI 522f67e | met |
-| OTA gain, stretch | 70 dB | 67.8 and 65.6 dB | ss_hot | schematic | CI 522f67e | stretch, missed |
-| Bias start-up after a 1 us supply ramp | 5 us | 1.01 us | ss_cold | schematic | CI 522f67e | met |
-| Stage-2 feedback margin before the stage-1 hold | 5 ns | 33.8 ns | ss_cold | schematic | CI 522f67e | met |
-| Comparator offset sigma, 20 mismatch samples | 5 mV | 4.10 mV | tt | schematic | CI 522f67e | met |
-| Comparator decision at 1 mV | 2 ns | 1.70 ns | ss_cold | schematic | CI 522f67e | met |
-| Stage-1 and stage-2 transition points | 0.25 LSB | 0.0625 and 0.168 LSB | every corner, ss_cold | schematic | CI 522f67e | met |
-| Bootstrap device stress, inputs 0.35 to 0.85 V | 1.32 V | 1.328 V | ff_cold | schematic | CI 522f67e | open |
-| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0.20 %FS at ss_cold +0.5 FS | | schematic | CI 522f67e | open, 5 of the 8 runs stop with "timestep too small" |
-| DC mean error at +0.3 FS | 1 %FS | 0.12 %FS | tt | schematic | CI 522f67e | met |
-| Power from the supply and both references | 2.6 mW | 1.81 mW at -0.5 FS | tt | schematic | CI 522f67e | open, the tt +0.5 FS run stops early |
-| Untrimmed offset with mismatch, 3 samples | printed | +0.39 and +0.20 %FS | tt | schematic | CI 522f67e | printed |
-| SNDR, -6 dBFS sine, worst corner, 20 mismatch seeds | 60 dB | not yet run | | model | | open |
-| SNDR at typical, stretch | 66 dB | not yet run | | model | | open |
-| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | not yet run | | model | | open |
-| 128-clock means, model against transistors | 0.5 %FS | not yet run | | model | | open |
-| Output logic: self-checking bench, reset test, slack at slow and fast corners | 0 failures, 0 unknowns, no negative slack | not yet run | | logic | | open |
+| int1 settling to 0.1% of a full-scale DAC step | 40 ns | 33.1 ns | ss_hot | extracted | CI 10a3918 | met with int1 extracted, open until its neighbours are drawn |
+| int1 settling | 40 ns | 31.4 ns | ss_hot | schematic | CI 10a3918 | met |
+| int1 settling at an input common mode of 0.55 and 0.65 V | 40 ns | 31.8 ns | ss_hot | schematic | CI 10a3918 | met |
+| int1 layout: DRC, LVS, planted layout fault | 0, match, caught | 0, match, caught |  | extracted | CI 10a3918 | met |
+| OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | schematic | CI 10a3918 | met |
+| OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | schematic | CI 10a3918 | met |
+| OTA gain, stretch | 70 dB | 67.8 and 65.6 dB | ss_hot | schematic | CI 10a3918 | stretch, missed |
+| Bias start-up after a 1 us supply ramp | 5 us | 1.01 us | ss_cold | schematic | CI 10a3918 | met |
+| Stage-2 feedback margin before the stage-1 hold | 5 ns | 33.7 ns | ss_cold | schematic | CI 10a3918 | met |
+| Comparator offset sigma, 20 mismatch samples | 5 mV | 4.10 mV | tt | schematic | CI 10a3918 | met |
+| Comparator decision at 1 mV | 2 ns | 1.70 ns | ss_cold | schematic | CI 10a3918 | met |
+| Stage-1 and stage-2 transition points | 0.25 LSB | 0.0625 and 0.168 LSB | every corner, ss_cold | schematic | CI 10a3918 | met |
+| Bootstrap device stress, inputs 0.35 to 0.85 V | 1.32 V | 1.328 V | ff_cold | schematic | CI 10a3918 | open |
+| SNDR, -6 dBFS sine, nominal devices | 60 dB | 63.2 dB | ss_cold | model | CI 10a3918 | met |
+| SNDR, -6 dBFS sine, 20 mismatch seeds | 60 dB | 62.2 dB | ss_hot | model | CI 10a3918 | met |
+| SNDR at typical, stretch | 66 dB | 63.8 dB | tt | model | CI 10a3918 | stretch, missed |
+| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | 0.52 dB | ss_hot | model | CI 10a3918 | met |
+| DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0 %FS where the run goes through | tt -0.5, ss_cold -0.5 and +0.5 FS | schematic | CI 10a3918 | open, 5 of the 8 runs stop with "timestep too small" |
+| 128-clock means, model against transistors | 0.5 %FS | 0.20 %FS | tt and ss_cold, -0.5 FS | model and schematic | CI 10a3918 | open, no figure where the transistor run stops |
+| DC mean error at +0.3 FS | 1 %FS | 0.12 %FS | tt | schematic | CI 10a3918 | met |
+| Power from the supply and both references | 2.6 mW | 1.81 mW at -0.5 FS | tt | schematic | CI 10a3918 | open, the tt +0.5 FS run stops early |
+| Untrimmed offset with mismatch, 3 samples | printed | +0.59 and +0.78 %FS | tt | schematic | CI 10a3918 | printed, the third sample stops |
+| Output logic: testbench failures, unknowns after reset | 0, 0 | 0, 0 |  | logic | CI 10a3918 | met |
+| Output logic: setup and hold slack, routing violations | 0 ns, 0 ns, 0 | 29.0 ns, 0.23 ns, 0 | slow and fast Liberty corners, 5% derate | logic | CI 10a3918 | met |
 
 The README lists the remaining block rows (common modes, the stage-2 steps, the clock generator's
 margins and the loop-equation check) with the same run.
@@ -116,7 +119,7 @@ margins and the loop-equation check) with the same run.
 ## Power
 
 The power is budgeted at 2.2 mW of the 2.6 mW limit at typical. The whole modulator drew 1.81 mW
-from the supply and both references at -0.5 FS and tt (schematic, CI 522f67e). The block benches
+from the supply and both references at -0.5 FS and tt (schematic, CI 10a3918). The block benches
 measure most parts on their own, at tt and 1.2 V, as listed below. Those figures come from
 `signoff sim signoff/sagebrush.toml BENCH --corner tt` on the schematics of this cut.
 
@@ -128,7 +131,7 @@ measure most parts on their own, at tt and 1.2 V, as listed below. Those figures
 | Comparators with their track-and-hold, all 16 | 0.4 mW | 0.082 mW | cmp_offset, tt, schematic |
 | Clocks | 0.1 mW | about 0.15 mW (0.23 mW for the generator, both bootstraps and 16 comparators, less the comparators) | clkgen_timing, tt, schematic |
 | Ladder, vcm and DAC | 0.1 mW | about 7 uW in the ladder (18 uA from 0.4 V), computed from the typical resistance of the rppd segments (about 1.36 kohm each), not simulated | estimate |
-| Whole modulator | 2.2 mW | 1.81 mW | mod_dc at -0.5 FS, tt, schematic, CI 522f67e |
+| Whole modulator | 2.2 mW | 1.81 mW | mod_dc at -0.5 FS, tt, schematic, CI 10a3918 |
 
 The bias generator with both OTAs held in reset draws 1.32 mA (1.58 mW) in bias_startup, against
 1.6 mW budgeted for the three. The OTA benches each carry a replica OTA and a second bias
@@ -189,11 +192,9 @@ stored bit.
 
 The plot shows x1 over the full-scale DAC step in the slowest corner (ss_hot) on the extracted
 int1, with the 0.1% band around the final value and the 40 ns limit. The bench drives and loads
-int1 with its real neighbours, which are still schematics. It settles at 32.8 ns. It is
-drawn by `doc/plot_settle.py` from the run
-`signoff sim signoff/int1.toml int1_settle --corner ss_hot -j 1 --out build/settle`
-(about 4.4 CPU minutes), with `python3 doc/plot_settle.py build/settle/spec/int1_settle/ss_hot
-doc/int1_settle.png TITLE`.
+int1 with its real neighbours, which are still schematics. It settles at 33.1 ns. It is drawn by
+`doc/plot_settle.py` from the ss_hot run of signoff/int1.toml in the CI run of 10a3918, with
+`python3 doc/plot_settle.py build/signoff/int1/spec/int1_settle/ss_hot doc/int1_settle.png TITLE`.
 
 ## Layout of the first integrator
 
