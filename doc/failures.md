@@ -349,8 +349,19 @@ bootstrap switches turning on) except ff_cold +0.5 FS, at a rising edge. The ben
 since they remove the r3_cmc failures and the sign-off figures come from runs with them. The well
 diode only reports the failure (with a gmin of 1e-9 S its convergence test fails whenever an
 iterate moves the bootstrap's bottom plate by more than 0.1 V), so the Newton failure at the
-bootstrap's turn-on is still to be found. A restart from every node voltage (ngspice's `wric`
-writes them as `.ic` lines) at a quiet instant before the stop remains the next step.
+bootstrap's turn-on is still to be found.
+
+**A restart from every node voltage ran through a stop.** As a trial outside the benches, the
+ff_cold +0.5 FS run of the CI run of 10a3918, which stops at 2.90 us, was run again to 2.88 us
+(`stop when time > 2.88u`), where ngspice's `wrnodev` wrote all 1,066 node voltages as `.ic` lines
+(`wric` is not a command of ngspice 45). A second deck with the supply, references and input held
+at their values, reset low, the clock shifted so that it rises 19.5 ns after the start, and those
+`.ic` lines without `uic` found its initial solution at once and ran ten clocks through the edge
+that stopped the first run, at about 1,140 Newton iterations a clock, with a mean code of 6 over the
+ten clocks. Built into mod_dc.py, a run that stops would be run again to the last quiet instant
+before the stop, restarted from there and the two tables joined, which leaves every run that goes
+through unchanged. It was not built this cut, because every stopped run would then need a full
+run before the sign-off run to know its rows.
 
 **The power of one run read 5e15 mW.** Power is now the charge of each source counted over each
 clock, and a clock with a non-finite charge or an impossible mean fails the run.
