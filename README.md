@@ -76,12 +76,14 @@ stop with "timestep too small" (tt +0.5 FS at 10.75 us, ss_hot at 5.00 and 9.40 
 of the three mismatch samples (6.15 us). The runs that go through read a mean code of exactly 2 at
 tt -0.5 FS and at ss_cold -0.5 FS and 6 at ss_cold +0.5 FS, and the model run from the same reset
 on the same corner's block figures agrees within 0.20 %FS. A run that goes through takes about
-1,100 Newton iterations a clock and 20 to 26 CPU minutes.
+1,100 Newton iterations a clock and 16 to 26 CPU minutes, depending on the machine's load.
 
 The CI run took 61 minutes of wall time and 337 CPU minutes on this machine's 8 cores, with the two
-configurations side by side (91 and 495 in the cut before). Both are over the plan's 40 minutes and
-240 CPU minutes, and the CI depends on this machine's 8 cores. This is listed in `signoff/pending`
-as a miss of the plan.
+configurations side by side and the model records running beside it (91 and 495 in the cut before).
+`.ci/run` of commit 4a0f3ad, which changed only documents and pending texts since, gave the same
+verdicts on an otherwise idle machine in 45 minutes and 258 CPU minutes. Both are over the plan's 40
+minutes and 240 CPU minutes, and the CI depends on this machine's 8 cores. This is listed in
+`signoff/pending` as a miss of the plan.
 
 ## Tools
 
