@@ -43,9 +43,8 @@ def start_state(path=pathlib.Path(__file__).resolve().parent / "start_state.inc"
             continue
         for item in line.split()[1:]:
             match = re.fullmatch(r"v\(([\w.]+)\)=([0-9.]+)", item)
-            if match and (match.group(1).split(".")[0] in ("xlad", "xq1", "xs2") or match.group(1) in ("vcm", "q1p", "q1n")):
-                if match.group(1).startswith("xs2.") and not match.group(1).startswith("xs2.xq2."):
-                    continue
+            if match and (match.group(1).startswith(("xlad.", "xq1.", "xs2.xq2."))
+                          or match.group(1) in ("vcm", "q1p", "q1n")):
                 kept.append(f"v(xdut.{match.group(1)})={match.group(2)}")
     if not kept:
         raise ValueError(f"no start state in {path}")

@@ -4,9 +4,6 @@ import numpy as np
 
 from model import loop
 
-# clock plan of the whole-modulator bench: the model's clock 0 is the first after reset
-SETTLE_CLOCKS = 16
-WINDOW_CLOCKS = 128
 NOISE_SEED = 20261221
 
 
@@ -19,8 +16,12 @@ def code_fs(codes):
     return loop.dac_level(codes)
 
 
-def window_codes(params, dcin, settle=SETTLE_CLOCKS, window=WINDOW_CLOCKS):
-    """Codes of the window clocks, the loop starting at x1 = x2 = 0 when reset is released."""
+def window_codes(params, dcin, settle, window):
+    """Codes of the window clocks, the loop starting at x1 = x2 = 0 when reset is released.
+
+    settle and window are the bench's clock plan (benches/modulator.py); the model's clock 0
+    is the first after reset.
+    """
     rng = np.random.default_rng(NOISE_SEED)
     run = loop.simulate(np.full(settle + window, float(dcin)), params, rng=rng)
     return run.code[settle:]
