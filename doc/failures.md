@@ -371,8 +371,11 @@ run clock by clock, x1 steps by u - V1 within 0.001 FS and T2 follows Q9(x2), bu
 1.5 FS come out at 0.83 of 6 (x1 - V1) (1.27 FS where 1.54 is asked), while steps of 0.05 FS are
 exact. The loop then rings with x2 up to 2.76 FS, beyond the 2 FS that the plan budgets, and 73
 of the 128 window clocks break the 0.1 FS tolerance of the loop-equation check. s2fb shows the same
-at 0.84 of ideal at ss_hot. The cause (OTA2 slewing or its swing at the extremes of x2) is not
-measured yet.
+at 0.84 of ideal at ss_hot. In the tt +0.3 FS run of the CI run of 10a3918, x2 still moves 0.06 to
+0.12 FS in the last 10 ns before it is read on each of those clocks, and an exponential extrapolated
+from its last 20 ns reaches 0.95 to 0.99 of the asked step, so int2 is settling-limited in its
+phase. OTA2 needs more current or a shorter time constant; the model's step deck (tau2 of 6 ns at
+tt) does not show it yet.
 
 **8/8 um island gates left about 6% of the last sample on C_x at ss_cold.** In p2, C_x is cleared
 through the park gate and the plate gate in series. At 0.6 V and ss_cold the PMOS does nearly all
