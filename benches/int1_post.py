@@ -21,7 +21,8 @@ CODE_BITS = ["v(d1lo)"] * 4 + ["v(d1hi)"] * 4
 
 SETTLING_FIGURES = ("settle_ns", "step_fs")
 
-# the final value is read this long before p2 opens, clear of the opening edge
+# the reference for the settling time is x1 this long before p2 opens, clear of the opening edge;
+# at ss_hot x1 still approaches its settled value after that, so the figure is against this reading
 OPEN_MARGIN_S = 0.2e-9
 
 

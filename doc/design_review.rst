@@ -233,3 +233,22 @@ Review of the first transistor cut
        half-supply input (0.54 V at 1.08 V) starves the PMOS pair's tail.
      - The same as DR-17.
      - As DR-17.
+
+
+Review of the fourth cut's documents
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R4-1
+     - minor
+     - int1 settling read against x1 0.2 ns before p2 opens, which x1 still approaches; model SNDR omits two pending effects; input drive unstated.
+     - Documents name the reference, the omissions and a 100 ohm source.
+     - Datasheet, README.

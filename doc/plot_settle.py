@@ -1,8 +1,9 @@
 """Plot the first integrator's settling after the full-scale DAC step, from one int1_settle run.
 
 Usage: python3 doc/plot_settle.py RUN_DIR OUT.png TITLE
-RUN_DIR is an int1_settle run folder of signoff (it holds settle.txt). The settling time and the
-final value are those of benches/int1_post.py, so the plot shows the figure that the row judges.
+RUN_DIR is an int1_settle run folder of signoff (it holds settle.txt). The settling time and its
+reference, labelled "final value" (x1 0.2 ns before p2 opens), are those of benches/int1_post.py,
+so the plot shows the figure that the row judges.
 """
 
 import pathlib

@@ -33,9 +33,9 @@ corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Rows not met s
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| int1 settling to 0.1% of a full-scale step, int1 extracted | 40 ns | 33.1 ns | ss_hot | met with int1 extracted; open in signoff until the neighbours in its bench are drawn |
-| int1 settling, schematic, and the slow-corner target (own row) | 40 and 32 ns | 31.4 ns | ss_hot (22.5 at tt) | met, schematic |
-| int1 settling at an input common mode of 0.55 and 0.65 V (own row) | 40 ns | 31.8 ns | ss_hot, 0.55 V | met, schematic |
+| int1 settling to 0.1% of a full-scale DAC step, against x1 0.2 ns before p2 opens, int1 extracted | 40 ns | 33.1 ns | ss_hot | met with int1 extracted; open in signoff until the neighbours in its bench are drawn |
+| int1 settling, same reference, schematic, and the slow-corner target (own row) | 40 and 32 ns | 31.4 ns | ss_hot (22.5 at tt) | met, schematic |
+| int1 settling, same reference, at an input common mode of 0.55 and 0.65 V (own row) | 40 ns | 31.8 ns | ss_hot, 0.55 V | met, schematic |
 | int1 layout: DRC, LVS, planted layout fault | 0 markers, match, caught | 0, match (171 devices), caught | 437 x 448 um | met |
 | OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | met, schematic, also at 0.55 and 0.65 V |
 | OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | met, schematic |
@@ -50,10 +50,10 @@ corners tt, ss_hot, ss_cold and ff_cold unless a corner is named. Rows not met s
 | Clock generator: non-overlap, strobe and track-phase order (own rows) | 0.2 to 1 ns margins | all met | ff_cold | met, schematic |
 | Bootstrap device stress, inputs 0.35 to 0.85 V (own row) | 1.32 V | 1.328 V | ff_cold | open |
 | x1's common mode at release, vcm through reset (own rows) | 10 and 5 mV | 7.9 and 8.5 mV | ff_cold | met, and open: the bench's start-up surge, not reset (signoff/pending) |
-| SNDR at -6 dBFS, nominal devices | 60 dB | 63.2 dB | ss_cold | met, model |
-| SNDR at -6 dBFS, 20 mismatch seeds | 60 dB | 62.2 dB | ss_hot, seed 10 | met, model |
-| SNDR at typical, stretch | 66 dB | 63.8 dB | tt | stretch, missed, model |
-| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | 0.52 dB | ss_hot | met, model |
+| SNDR at -6 dBFS, nominal devices | 60 dB | 63.2 dB | ss_cold | met, model; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
+| SNDR at -6 dBFS, 20 mismatch seeds | 60 dB | 62.2 dB | ss_hot, seed 10 | met, model; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
+| SNDR at typical, stretch | 66 dB | 63.8 dB | tt | stretch, missed, model; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
+| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | 0.52 dB | ss_hot | met, model; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
 | DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0 %FS at tt -0.5, ss_cold -0.5 and +0.5 FS | | open: 5 of the 8 runs stop with "timestep too small" |
 | 128-clock means, model against transistors | 0.5 %FS | 0.20 %FS | tt and ss_cold, -0.5 FS | open: no figure where the transistor run stops |
 | DC mean error at +0.3 FS, stage-2 activity (own rows) | 1 %FS, 16 clocks | 0.12 %FS, 110 clocks | tt | met, schematic |

@@ -69,6 +69,7 @@ and not into x1 through C_x.
 | Temperature | -40 to 85 C |
 | Input common mode | 0.6 V +/- 50 mV |
 | Each input pin, absolute | 0.35 to 0.85 V |
+| Input source | at most 100 ohm per side; the input is switched-capacitor, 4.8 pF per side charged in every p1 |
 | References | 0.8 V and 0.4 V, each through at most 10 ohm |
 
 The input common mode matters more than usual here. The input capacitors sample the input and then
@@ -88,9 +89,9 @@ clean clone), unless a corner is named. The rows still open are listed with thei
 
 | Row | Limit | Worst | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
-| int1 settling to 0.1% of a full-scale DAC step | 40 ns | 33.1 ns | ss_hot | extracted | CI 10a3918 | met with int1 extracted, open until its neighbours are drawn |
-| int1 settling | 40 ns | 31.4 ns | ss_hot | schematic | CI 10a3918 | met |
-| int1 settling at an input common mode of 0.55 and 0.65 V | 40 ns | 31.8 ns | ss_hot | schematic | CI 10a3918 | met |
+| int1 settling to 0.1% of a full-scale DAC step, against x1 0.2 ns before p2 opens | 40 ns | 33.1 ns | ss_hot | extracted | CI 10a3918 | met with int1 extracted, open until its neighbours are drawn |
+| int1 settling, same reference | 40 ns | 31.4 ns | ss_hot | schematic | CI 10a3918 | met |
+| int1 settling, same reference, at an input common mode of 0.55 and 0.65 V | 40 ns | 31.8 ns | ss_hot | schematic | CI 10a3918 | met |
 | int1 layout: DRC, LVS, planted layout fault | 0, match, caught | 0, match, caught |  | extracted | CI 10a3918 | met |
 | OTA1 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 67.8 dB, 66.8 deg, 101.6 deg | ss_hot, ss_cold, ff_cold | schematic | CI 10a3918 | met |
 | OTA2 DC gain, loop phase margin, CMFB phase margin | 60 dB, 55 deg, 45 deg | 65.6 dB, 79.4 deg, 83.0 deg | ss_hot, ff_cold, ss_hot | schematic | CI 10a3918 | met |
@@ -101,10 +102,10 @@ clean clone), unless a corner is named. The rows still open are listed with thei
 | Comparator decision at 1 mV | 2 ns | 1.70 ns | ss_cold | schematic | CI 10a3918 | met |
 | Stage-1 and stage-2 transition points | 0.25 LSB | 0.0625 and 0.168 LSB | every corner, ss_cold | schematic | CI 10a3918 | met |
 | Bootstrap device stress, inputs 0.35 to 0.85 V | 1.32 V | 1.328 V | ff_cold | schematic | CI 10a3918 | open |
-| SNDR, -6 dBFS sine, nominal devices | 60 dB | 63.2 dB | ss_cold | model | CI 10a3918 | met |
-| SNDR, -6 dBFS sine, 20 mismatch seeds | 60 dB | 62.2 dB | ss_hot | model | CI 10a3918 | met |
-| SNDR at typical, stretch | 66 dB | 63.8 dB | tt | model | CI 10a3918 | stretch, missed |
-| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | 0.52 dB | ss_hot | model | CI 10a3918 | met |
+| SNDR, -6 dBFS sine, nominal devices | 60 dB | 63.2 dB | ss_cold | model | CI 10a3918 | met; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
+| SNDR, -6 dBFS sine, 20 mismatch seeds | 60 dB | 62.2 dB | ss_hot | model | CI 10a3918 | met; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
+| SNDR at typical, stretch | 66 dB | 63.8 dB | tt | model | CI 10a3918 | stretch, missed; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
+| SNDR shift for a 1% error in one stage-2 DAC unit | 1 dB | 0.52 dB | ss_hot | model | CI 10a3918 | met; the model leaves out OTA1's noise and stage 2's settling shortfall (both pending) |
 | DC mean error at -0.5 and +0.5 FS, typical and every corner | 1 %FS | 0 %FS where the run goes through | tt -0.5, ss_cold -0.5 and +0.5 FS | schematic | CI 10a3918 | open, 5 of the 8 runs stop with "timestep too small" |
 | 128-clock means, model against transistors | 0.5 %FS | 0.20 %FS | tt and ss_cold, -0.5 FS | model and schematic | CI 10a3918 | open, no figure where the transistor run stops |
 | DC mean error at +0.3 FS | 1 %FS | 0.12 %FS | tt | schematic | CI 10a3918 | met |
@@ -191,8 +192,11 @@ stored bit.
 ![int1 settling, extracted, ss_hot](int1_settle.png)
 
 The plot shows x1 over the full-scale DAC step in the slowest corner (ss_hot) on the extracted
-int1, with the 0.1% band around the final value and the 40 ns limit. The bench drives and loads
-int1 with its real neighbours, which are still schematics. It settles at 33.1 ns. It is drawn by
+int1, with the 40 ns limit and the 0.1% band around x1's value 0.2 ns before p2 opens (the lower
+panel's "final value"), which x1 still approaches after the phase: the error is still falling at
+the end of the plot. Against that reference x1 settles at 33.1 ns, so against its settled value the
+margin to the limit is less than the 6.9 ns shown. The bench drives and loads int1 with its real
+neighbours, which are still schematics. The plot is drawn by
 `doc/plot_settle.py` from the ss_hot run of signoff/int1.toml in the CI run of 10a3918, with
 `python3 doc/plot_settle.py build/signoff/int1/spec/int1_settle/ss_hot doc/int1_settle.png TITLE`.
 
@@ -229,10 +233,17 @@ outputs' swing limits, and seeded input-referred noise. `benches/model_sndr.py` 
 block simulations of the transistor schematics at the same corner and, for a mismatch sample, with
 that sample's kit mismatch (the capacitor units, the ladder and a trip search on all sixteen
 comparators, q1's attenuation from an AC run of quant1, and a step of each integrator with its
-real bias, ladder and select). With ideal blocks the model gives 64.4 dB at -6 dBFS (9 levels,
+real bias, ladder and select, but without quant2's hold capacitors, so stage 2 settles faster in the
+model than in the modulator). With ideal blocks the model gives 64.4 dB at -6 dBFS (9 levels,
 g = 6, 16,384 samples), within 0.1 dB of the equivalent single loop run in pydsm.
 
-SNDR_MODEL_PLACEHOLDER
+In the CI run of 10a3918 the model gives at least 63.2 dB at -6 dBFS with nominal devices
+(ss_cold), 62.2 dB over 20 mismatch seeds at ss_hot, 63.8 dB at typical against the 66 dB
+stretch, and an SNDR shift of 0.52 dB for a 1% error in one stage-2 DAC unit. These figures leave
+out two effects, both listed in `signoff/pending`: OTA1's own noise (`model_noise_ota`), and stage
+2's settling shortfall (`model_x2_step`): the model's step deck gives a full x2 step, while `s2fb`
+reads large x2 steps at 0.836 of ideal at ss_hot in the same run. The margin over 60 dB is
+therefore smaller than these figures show.
 
 The records too long for CI (every corner with 20 mismatch samples, SNDR against input level and
 recovery from overload) are in doc/model_records.md, made by `make model-records`. The loop
