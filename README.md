@@ -83,11 +83,13 @@ configurations side by side and the model records running beside it (91 and 495 
 `.ci/run` of commit 4a0f3ad, which changed only documents and pending texts since, gave the same
 verdicts on an otherwise idle machine in 45 minutes and 258 CPU minutes. Both are over the plan's 40
 minutes and 240 CPU minutes, and the CI depends on this machine's 8 cores. `.ci/run` of commit
-834d531, which changed only documents and comments since, gave the same verdicts and open items, and
-the same figures where compared (int1 settling, bootstrap stress, vcm through reset, loop-equation
-clocks and the stretch rows), in a clean clone on a slower 8-core machine (Xeon at 2.0 GHz, nothing else running) in 99
-minutes and 564 CPU minutes; each whole-modulator run that goes through took 34 to 43 minutes
-there. This is listed in `signoff/pending` as a miss of the plan.
+834d531, whose circuits are those of 10a3918 (since then documents, comments and a restructuring of
+mod_dc's start state and the model's clock plan that left the decks as they were), gave the same
+verdicts and open items, and the same figures where compared (int1 settling, bootstrap stress, vcm
+through reset, loop-equation clocks and the stretch rows), in a clean clone on a slower 8-core
+machine (Xeon at 2.0 GHz, nothing else running) in 99 minutes and 564 CPU minutes; each
+whole-modulator run that goes through took 34 to 43 minutes there. This is listed in
+`signoff/pending` as a miss of the plan.
 
 ## Tools
 
